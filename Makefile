@@ -1,0 +1,54 @@
+# Aalvane: device lists, netlists, layouts and sign-off of the front end
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+
+VARIANTS := beam_loss area_monitor
+VARIANT ?= beam_loss
+CELLS := ota tswitch
+SOURCE := cells/devices.yaml
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+KLAYOUT ?= klayout
+SIGNOFF ?= signoff
+
+.PHONY: all views devices netlist gds check test signoff clean
+
+all: $(foreach v,$(VARIANTS),build/$(v)/devices.json $(foreach c,$(CELLS),build/$(v)/netlist/$(c).spice build/$(v)/gds/$(c).gds))
+
+# one variant, for the fault builds
+views: devices netlist gds
+devices: build/$(VARIANT)/devices.json
+netlist: $(foreach c,$(CELLS),build/$(VARIANT)/netlist/$(c).spice)
+gds: $(foreach c,$(CELLS),build/$(VARIANT)/gds/$(c).gds)
+
+# python environment
+$(VENV)/done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+build/%/devices.json: $(SOURCE) aalvane/devices.py | $(VENV)/done
+	$(PYTHON) -m aalvane.devices $(SOURCE) $@ --variant $*
+
+build/%/netlist/ota.spice build/%/netlist/tswitch.spice &: build/%/devices.json aalvane/netlist.py | $(VENV)/done
+	$(PYTHON) -m aalvane.netlist $< build/$*/netlist
+
+build/%/gds/ota.gds build/%/gds/tswitch.gds &: build/%/devices.json $(wildcard aalvane/layout/*.py)
+	$(KLAYOUT) -zz -r aalvane/layout/generate.py -rd devices=$< -rd out=build/$*/gds
+
+# tests and sign-off
+check: test signoff
+
+test: | $(VENV)/done
+	$(PYTHON) -m pytest -q
+
+# only SIGNOFF PASS or OPEN may pass; the pipe hides the exit code, so the last line is read
+signoff: all
+	$(SIGNOFF) run signoff/frontend.toml -D variant=beam_loss | tee build/signoff-beam_loss.out
+	tail -n 1 build/signoff-beam_loss.out | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+
+clean:
+	rm -rf build

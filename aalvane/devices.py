@@ -1,0 +1,205 @@
+"""The sized device list that the netlist writer and the layout generator both read."""
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+import tempfile
+
+import yaml
+
+KINDS = {
+    "sg13_hv_nmos": ("d", "g", "s", "b"),
+    "sg13_hv_pmos": ("d", "g", "s", "b"),
+    "cap_cmim": ("plus", "minus"),
+    "rppd": ("plus", "minus", "bulk"),
+}
+
+# kit ranges of the drawn devices, in metres
+LIMITS = {
+    "sg13_hv_nmos": {"w": (0.30e-6, None), "l": (0.45e-6, 10e-6)},
+    "sg13_hv_pmos": {"w": (0.30e-6, None), "l": (0.40e-6, 10e-6)},
+    "cap_cmim": {"w": (1.14e-6, None), "l": (1.14e-6, None)},
+    "rppd": {"w": (0.40e-6, None), "l": (0.40e-6, None)},
+}
+
+KIT = "ihp-sg13g2"
+
+FIELDS = ("name", "kind", "terminals", "w", "l", "fingers", "multiplier", "group")
+
+SUFFIXES = {
+    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+    "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
+}
+NUMBER = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?\s*$", re.IGNORECASE)
+NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+
+
+class DeviceListError(ValueError):
+    pass
+
+
+def si_value(text, where):
+    if isinstance(text, bool):
+        raise DeviceListError(f"{where}: not a number: {text!r}")
+    if isinstance(text, (int, float)):
+        value = float(text)
+    else:
+        match = NUMBER.match(str(text))
+        if not match:
+            raise DeviceListError(f"{where}: not a number: {text!r}")
+        value = float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise DeviceListError(f"{where}: not a finite number: {text!r}")
+    return float(f"{value:.12g}")
+
+
+def whole(value, where):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise DeviceListError(f"{where}: must be a whole number of at least 1, not {value!r}")
+    return value
+
+
+def check_device(cell, entry, ports):
+    label = entry.get("name") if isinstance(entry, dict) else None
+    where = f"cell {cell}, device {label or '?'}"
+    if not isinstance(entry, dict):
+        raise DeviceListError(f"{where}: an entry must be a mapping, not {entry!r}")
+
+    for field in FIELDS:
+        if field not in entry:
+            raise DeviceListError(f"{where}: field '{field}' is missing")
+    unknown = sorted(set(entry) - set(FIELDS))
+    if unknown:
+        raise DeviceListError(f"{where}: unknown field '{unknown[0]}'")
+
+    name = entry["name"]
+    if not isinstance(name, str) or not NET.match(name):
+        raise DeviceListError(f"{where}: field 'name' must be an identifier, not {name!r}")
+
+    kind = entry["kind"]
+    if kind not in KINDS:
+        raise DeviceListError(f"{where}: field 'kind' names an unknown device kind {kind!r}; known: {', '.join(KINDS)}")
+
+    terminals = entry["terminals"]
+    if not isinstance(terminals, dict) or set(terminals) != set(KINDS[kind]):
+        raise DeviceListError(f"{where}: field 'terminals' must name exactly {', '.join(KINDS[kind])} for {kind}")
+    for pin, net in terminals.items():
+        if not isinstance(net, str) or not NET.match(net):
+            raise DeviceListError(f"{where}: field 'terminals' gives terminal {pin} a bad net name {net!r}")
+
+    device = {"name": name, "kind": kind, "terminals": {pin: terminals[pin] for pin in KINDS[kind]}}
+    for field in ("w", "l"):
+        value = si_value(entry[field], f"{where}: field '{field}'")
+        low, high = LIMITS[kind][field]
+        if value <= 0:
+            raise DeviceListError(f"{where}: field '{field}' must be positive, not {entry[field]!r}")
+        if value < low * (1 - 1e-9) or (high is not None and value > high * (1 + 1e-9)):
+            raise DeviceListError(f"{where}: field '{field}' = {value:g} m is outside the kit's range for {kind}")
+        device[field] = value
+    device["fingers"] = whole(entry["fingers"], f"{where}: field 'fingers'")
+    device["multiplier"] = whole(entry["multiplier"], f"{where}: field 'multiplier'")
+    if kind.startswith("sg13_hv") and device["w"] / device["fingers"] < LIMITS[kind]["w"][0] * (1 - 1e-9):
+        raise DeviceListError(f"{where}: field 'fingers' leaves a finger narrower than the kit's {LIMITS[kind]['w'][0]:g} m")
+
+    group = entry["group"]
+    if not isinstance(group, str) or not NET.match(group):
+        raise DeviceListError(f"{where}: field 'group' must be an identifier, not {group!r}")
+    device["group"] = group
+    return device
+
+
+def check_cell(cell, body):
+    if not isinstance(body, dict):
+        raise DeviceListError(f"cell {cell}: must be a mapping with ports and devices")
+    for field in ("ports", "devices"):
+        if field not in body:
+            raise DeviceListError(f"cell {cell}: field '{field}' is missing")
+    ports = body["ports"]
+    if not isinstance(ports, list) or not ports or not all(isinstance(p, str) and NET.match(p) for p in ports):
+        raise DeviceListError(f"cell {cell}: field 'ports' must be a list of net names")
+    if len(set(ports)) != len(ports):
+        raise DeviceListError(f"cell {cell}: field 'ports' names a port twice")
+    if not isinstance(body["devices"], list) or not body["devices"]:
+        raise DeviceListError(f"cell {cell}: field 'devices' must be a non-empty list")
+
+    devices = [check_device(cell, entry, ports) for entry in body["devices"]]
+    names = [d["name"] for d in devices]
+    for name in names:
+        if names.count(name) > 1:
+            raise DeviceListError(f"cell {cell}, device {name}: the name is used twice")
+
+    used = {net for d in devices for net in d["terminals"].values()}
+    for port in ports:
+        if port not in used:
+            raise DeviceListError(f"cell {cell}: port {port} reaches no device")
+    for net in sorted(used - set(ports)):
+        count = sum(list(d["terminals"].values()).count(net) for d in devices)
+        if count < 2:
+            owner = next(d["name"] for d in devices if net in d["terminals"].values())
+            raise DeviceListError(f"cell {cell}, device {owner}: net {net} reaches only one terminal")
+    return {"ports": list(ports), "devices": devices}
+
+
+def read_source(path):
+    """Reads a YAML or JSON device list and returns it checked, in SI units."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise DeviceListError(f"{path}: can't be read ({error.strerror})") from None
+    try:
+        data = json.loads(text) if path.endswith(".json") else yaml.safe_load(text)
+    except (json.JSONDecodeError, yaml.YAMLError) as error:
+        raise DeviceListError(f"{path}: garbled: {error}".splitlines()[0]) from None
+    return check(data, path)
+
+
+def check(data, path="device list"):
+    if not isinstance(data, dict):
+        raise DeviceListError(f"{path}: must be a mapping with kit and cells")
+    if "kit" not in data:
+        raise DeviceListError(f"{path}: field 'kit' is missing")
+    if data["kit"] != KIT:
+        raise DeviceListError(f"{path}: field 'kit' names {data['kit']!r}, but only {KIT} is served")
+    if not isinstance(data.get("cells"), dict) or not data["cells"]:
+        raise DeviceListError(f"{path}: field 'cells' is missing or empty")
+    cells = {name: check_cell(name, body) for name, body in data["cells"].items()}
+    result = {"kit": KIT, "cells": cells}
+    for key in ("variant", "source"):
+        if key in data:
+            result[key] = data[key]
+    return result
+
+
+def write_json(data, path):
+    """Writes to a temporary file beside the target and moves it into place when complete."""
+    folder = os.path.dirname(os.path.abspath(path))
+    os.makedirs(folder, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=folder, suffix=".tmp")
+    with os.fdopen(handle, "w") as out:
+        json.dump(data, out, indent=1)
+        out.write("\n")
+    os.replace(temporary, path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check a device list source and write build/VARIANT/devices.json.")
+    parser.add_argument("source")
+    parser.add_argument("output")
+    parser.add_argument("--variant", required=True)
+    args = parser.parse_args(argv)
+    try:
+        data = read_source(args.source)
+    except DeviceListError as error:
+        print(f"aalvane.devices: {error}", file=sys.stderr)
+        return 1
+    data = {"variant": args.variant, "source": args.source, **{k: v for k, v in data.items() if k not in ("variant", "source")}}
+    write_json(data, args.output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,72 @@
+"""SPICE netlists of the cells, written from the sized device list."""
+
+import argparse
+import os
+import sys
+import tempfile
+
+from aalvane.devices import DeviceListError, read_source
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def device_line(device):
+    pins = " ".join(device["terminals"].values())
+    kind = device["kind"]
+    if kind.startswith("sg13_hv"):
+        sizes = f"w={number(device['w'])} l={number(device['l'])} ng={device['fingers']} m={device['multiplier']}"
+    elif kind == "cap_cmim":
+        sizes = f"w={number(device['w'])} l={number(device['l'])} m={device['multiplier']}"
+    else:
+        sizes = f"w={number(device['w'])} l={number(device['l'])} b=0 m={device['multiplier']}"
+    return f"X{device['name']} {pins} {kind} {sizes}"
+
+
+def subcircuit(name, cell, source):
+    lines = [f"* {name}, written by aalvane.netlist from {source}", ""]
+    lines.append(f".subckt {name} {' '.join(cell['ports'])}")
+    lines += [device_line(device) for device in cell["devices"]]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def gate_area(cell):
+    """Total drawn gate area of a cell in m2, over fingers and multipliers."""
+    return sum(d["w"] * d["l"] * d["multiplier"] for d in cell["devices"] if d["kind"].startswith("sg13_hv"))
+
+
+def write(devices_path, folder):
+    data = read_source(devices_path)
+    os.makedirs(folder, exist_ok=True)
+    staging = tempfile.mkdtemp(dir=folder, prefix=".staging")
+    written = []
+    for name, cell in data["cells"].items():
+        with open(os.path.join(staging, f"{name}.spice"), "w") as out:
+            out.write(subcircuit(name, cell, devices_path))
+        written.append(name)
+    for name in written:
+        os.replace(os.path.join(staging, f"{name}.spice"), os.path.join(folder, f"{name}.spice"))
+    os.rmdir(staging)
+    return data
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write one SPICE subcircuit file per cell of a device list.")
+    parser.add_argument("devices")
+    parser.add_argument("folder")
+    args = parser.parse_args(argv)
+    try:
+        data = write(args.devices, args.folder)
+    except DeviceListError as error:
+        print(f"aalvane.netlist: {error}", file=sys.stderr)
+        return 1
+    for name, cell in data["cells"].items():
+        area = gate_area(cell) * 1e12
+        print(f"{name}: {len(cell['devices'])} devices, gate area {area:.2f} um2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

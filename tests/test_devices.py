@@ -1,0 +1,71 @@
+import json
+import os
+
+import pytest
+
+from aalvane import devices
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "devices")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def test_good_list_in_si_units():
+    data = devices.read_source(case("good.yaml"))
+    mout = data["cells"]["mirror"]["devices"][1]
+    assert mout["name"] == "MOUT"
+    assert mout["w"] == pytest.approx(5e-6, rel=1e-12)
+    assert mout["l"] == pytest.approx(1e-6, rel=1e-12)
+    assert mout["multiplier"] == 3
+    assert list(mout["terminals"]) == ["d", "g", "s", "b"]
+
+
+@pytest.mark.parametrize("name, words", [
+    ("missing_field.yaml", ["MOUT", "'l'", "missing"]),
+    ("unknown_kind.yaml", ["MOUT", "'kind'", "sg13_lv_nmos"]),
+    ("negative_width.yaml", ["MOUT", "'w'", "positive"]),
+    ("wrong_kit.yaml", ["'kit'", "nokit"]),
+    ("short_length.yaml", ["MOUT", "'l'", "range"]),
+    ("missing_terminal.yaml", ["MREF", "'terminals'"]),
+    ("garbled_number.yaml", ["MREF", "'w'", "10uu"]),
+    ("zero_fingers.yaml", ["MREF", "'fingers'"]),
+    ("garbled.json", ["garbled"]),
+    ("absent.yaml", ["can't be read"]),
+])
+def test_bad_list_is_refused_with_its_fault(name, words):
+    with pytest.raises(devices.DeviceListError) as caught:
+        devices.read_source(case(name))
+    for word in words:
+        assert word in str(caught.value)
+
+
+def test_length_at_the_limit_is_taken(tmp_path):
+    text = open(case("short_length.yaml")).read().replace("0.449u", "0.45u")
+    path = tmp_path / "edge.yaml"
+    path.write_text(text)
+    assert devices.read_source(str(path))["cells"]["mirror"]["devices"][1]["l"] == pytest.approx(0.45e-6)
+
+
+def test_refused_list_writes_nothing(tmp_path):
+    out = tmp_path / "devices.json"
+    assert devices.main([case("negative_width.yaml"), str(out), "--variant", "beam_loss"]) == 1
+    assert not out.exists()
+
+
+def test_written_list_carries_variant(tmp_path):
+    out = tmp_path / "beam_loss" / "devices.json"
+    assert devices.main([case("good.yaml"), str(out), "--variant", "beam_loss"]) == 0
+    data = json.loads(out.read_text())
+    assert data["variant"] == "beam_loss"
+    assert data["kit"] == "ihp-sg13g2"
+    assert set(data["cells"]) == {"mirror", "load"}
+
+
+def test_net_with_one_terminal_is_refused():
+    data = {"kit": "ihp-sg13g2", "cells": {"cell": {"ports": ["A", "VSS"], "devices": [
+        {"name": "M1", "kind": "sg13_hv_nmos", "terminals": {"d": "A", "g": "DANGLING", "s": "VSS", "b": "VSS"},
+         "w": 1e-6, "l": 1e-6, "fingers": 1, "multiplier": 1, "group": "g"}]}}}
+    with pytest.raises(devices.DeviceListError, match="M1.*DANGLING"):
+        devices.check(data)

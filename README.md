@@ -1,0 +1,73 @@
+# Aalvane
+
+Aalvane sizes femtoampere current front ends on IHP SG13G2 with the 3.3 V devices only. A
+front end is a charge-balancing integrator: a PMOS-input folded-cascode OTA, a MIM feedback
+capacitor, a reset T-switch and a switched-Cref charge injector, with a low-leakage input pad
+and a T-switch mux beside it. From a YAML range request the tool sizes the block, writes the
+ngspice netlist, builds the GDS with klayout.db and puts a prediction sheet beside the sheet
+measured by the sign-off run. It is proved on two variants, an area monitor and a beam-loss
+channel.
+
+The first two cells are built now: the OTA (`ota`) and the T-switch (`tswitch`). Their sizes
+are chosen in cells/devices.yaml until the sizing tool fills the same device list. What is not
+built or not met yet stands in signoff/pending, which CI prints.
+
+## Commands
+
+    make          # device lists, SPICE netlists and GDS of both variants, under build/
+    make check    # unit tests, then `signoff run` of the beam-loss channel on what make built
+
+Both set up what they need on a fresh machine: make creates a Python environment in .venv and
+installs the package into it. `.ci/run` installs the system packages that it uses, checks that
+the tools below are present, runs `make check` and prints signoff/pending.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with numpy, scipy, sympy, PyYAML and pytest (from PyPI, into .venv) | the tool and its tests |
+| KLayout 0.30 (`klayout -zz -r`) with the kit's PCell library | layout generation |
+| ngspice 45 with the kit's PSP models | benches |
+| Magic and Netgen | extraction and LVS, run by `signoff` |
+| `signoff` | the project's sign-off, installed on the machine |
+| the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk) | models, PCells and rule decks |
+
+Every make target sets PDK=ihp-sg13g2 and KLAYOUT_PATH to the kit's klayout folder, because
+the machine's default PDK is sky130A. Every package named in the requirements is served, so
+no substitute is used.
+
+Sign-off is `signoff run signoff/frontend.toml -D variant=beam_loss`. Only a last line of
+SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything which failed is on the
+pending list, and CI accepts it while the project is being built up. SIGNOFF FAIL and
+SIGNOFF ERROR fail CI.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| cells/devices.yaml | device list source: every device with its kind, terminals, size and matched group |
+| aalvane/devices.py | reads and checks a device list, writes build/VARIANT/devices.json |
+| aalvane/netlist.py | writes build/VARIANT/netlist/CELL.spice |
+| aalvane/layout/ | the klayout.db generator, writes build/VARIANT/gds/CELL.gds |
+| benches/ | ngspice decks run by `signoff` |
+| signoff/ | frontend.toml, the locked frontend.limits.toml, pending |
+| tests/ | unit tests, tests/cases/ (own inputs), tests/faults/ (deliberate test bugs) |
+| doc/ | design_review.rst |
+
+## Device list
+
+The netlist writer and the layout generator read the same device list, so a change of a
+device reaches both views, and a fault planted in the list reaches the extracted netlist that
+sign-off simulates. Each device has these fields:
+
+| Field | Meaning |
+|---|---|
+| name | instance name, also stored on the layout instance |
+| kind | sg13_hv_nmos, sg13_hv_pmos, cap_cmim or rppd |
+| terminals | net of each terminal (d g s b for a MOS, plus minus for a cap, plus minus bulk for rppd) |
+| w, l | total width over all fingers, and length, in metres (SPICE suffixes allowed) |
+| fingers, multiplier | ng and m of the kit's device |
+| group | matched group, for the placer's checks |
+
+A missing or garbled entry is refused with a message that names the device and the field,
+and nothing is written.
