@@ -109,7 +109,9 @@ Cases from the second review
 ----------------------------
 
 These two cases were found by reading the plan and the specification. Both concern the
-neighbour block, which is not built yet, so neither has been simulated here.
+neighbour block, which is not built yet. The junction figure of S1 was simulated with
+study/junction_leak.sh: one 4 µm HV NMOS diffusion at 1.2 V leaks 1.87 fA (tt) to 1.91 fA
+(ff) at 27 °C, so seven of them give 13 fA. Nothing else of either case was simulated.
 
 .. list-table::
    :header-rows: 1
