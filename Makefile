@@ -36,8 +36,9 @@ build/%/devices.json: $(SOURCE) aalvane/devices.py | $(VENV)/done
 build/%/netlist/ota.spice build/%/netlist/tswitch.spice &: build/%/devices.json aalvane/netlist.py | $(VENV)/done
 	$(PYTHON) -m aalvane.netlist $< build/$*/netlist
 
-build/%/gds/ota.gds build/%/gds/tswitch.gds &: build/%/devices.json $(wildcard aalvane/layout/*.py)
-	$(KLAYOUT) -zz -r aalvane/layout/generate.py -rd devices=$< -rd out=build/$*/gds
+# The kit's PCell library writes fixed names under TMPDIR when it loads, so every run gets its own.
+build/%/gds/ota.gds build/%/gds/tswitch.gds &: build/%/devices.json aalvane/devices.py $(wildcard aalvane/layout/*.py)
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r aalvane/layout/generate.py -rd devices=$< -rd out=build/$*/gds; status=$$?; rm -rf $$scratch; exit $$status
 
 # tests and sign-off
 check: test signoff

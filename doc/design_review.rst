@@ -103,10 +103,11 @@ Findings on the first plan
      - σ² = 2·(Ap²/WLp + (gm_n/gm1)²·An²/WLn + (gm_m/gm1)²·Ap²/WLm) with Ap = 4.5 mV·µm
        and An = 7 mV·µm per device.
      - The dc bench's 40-run Monte Carlo and the offset_sigma row in `signoff run`. Not
-       built yet: the prediction and its agreement check. The law still reads 19 % low on
-       the present OTA (0.93 mV against 1.15 mV at schematic level), because the kit also
-       varies each device's length by 3 nm, which does not scale with area. Listed as
-       aalvane:miss:offset_law_length.
+       built yet: the prediction and its agreement check. On the present OTA the law gives
+       0.93 mV. The extracted netlist reads 0.88 mV, where every finger is a device of its
+       own, and the schematic netlist reads 1.15 mV, because the kit draws one 3 nm length
+       error for a whole multi-finger device and that term does not shrink with area. The
+       agreement check must therefore compare with the extracted run.
 
 Cases from the second review
 ----------------------------

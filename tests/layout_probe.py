@@ -1,0 +1,27 @@
+# Run by klayout -zz -r: lists the device names stored on instances, and the labels of the top cell.
+import json
+
+import klayout.db as db
+
+layout = db.Layout()
+layout.read(gds)
+top = layout.top_cell()
+
+# one entry per placed kit device, however deep
+devices = []
+walker = db.RecursiveInstanceIterator(layout, top)
+while not walker.at_end():
+    instance = walker.current_inst_element().inst()
+    if layout.cell(instance.cell_index).name.split("$")[0] in ("nmosHV", "pmosHV"):
+        devices.append(instance.property(1))
+    walker.next()
+
+labels = []
+for index in layout.layer_indexes():
+    info = layout.get_info(index)
+    for shape in top.shapes(index).each():
+        if shape.is_text():
+            labels.append([shape.text_string, info.layer, info.datatype])
+
+with open(out, "w") as handle:
+    json.dump({"top": top.name, "devices": sorted(devices), "labels": labels}, handle)
