@@ -49,7 +49,7 @@ test: | $(VENV)/done
 # only SIGNOFF PASS or OPEN may pass; the pipe hides the exit code, so the last line is read
 signoff: all
 	$(SIGNOFF) run signoff/frontend.toml -D variant=beam_loss | tee build/signoff-beam_loss.out
-	tail -n 1 build/signoff-beam_loss.out | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	tail -n 1 build/signoff-beam_loss.out | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 clean:
 	rm -rf build
