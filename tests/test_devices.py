@@ -69,3 +69,22 @@ def test_net_with_one_terminal_is_refused():
          "w": 1e-6, "l": 1e-6, "fingers": 1, "multiplier": 1, "group": "g"}]}}}
     with pytest.raises(devices.DeviceListError, match="M1.*DANGLING"):
         devices.check(data)
+
+
+@pytest.mark.parametrize("old, new, accepted", [
+    ("w: 10u, l: 2u, fingers: 2", "w: 0.6u, l: 2u, fingers: 2", True),
+    ("w: 10u, l: 2u, fingers: 2", "w: 0.58u, l: 2u, fingers: 2", False),
+    ("w: 10u, l: 2u, fingers: 2", "w: 10u, l: 10u, fingers: 2", True),
+    ("w: 10u, l: 2u, fingers: 2", "w: 10u, l: 10.01u, fingers: 2", False),
+    ("w: 3e-6, l: 0.4e-6", "w: 3e-6, l: 0.399e-6", False),
+])
+def test_kit_ranges_at_and_past_the_edge(tmp_path, old, new, accepted):
+    text = open(case("good.yaml")).read()
+    assert old in text
+    path = tmp_path / "edge.yaml"
+    path.write_text(text.replace(old, new))
+    if accepted:
+        devices.read_source(str(path))
+    else:
+        with pytest.raises(devices.DeviceListError):
+            devices.read_source(str(path))
