@@ -1,7 +1,7 @@
 Design review
 =============
 
-The front-end plan was reviewed before any design work, by reviewers who read only the
+Before any design work the front-end plan went through a design review that read only the
 requirements and the plan and worked concrete cases through it. Each fault below was shown
 with a failing case and fixed in the plan. No limit of the specification was changed. The
 last column names the test or sign-off run that covers the fix, or the part that is not

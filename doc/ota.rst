@@ -7,7 +7,7 @@ load. One external 10 µA current into IBIAS sets every bias. A diode MNB1 takes
 sinks mirror it 4:1, and three more 10 µA branches make the tail gate (VBP) and the two
 cascode gates (VCN, VCP) from long diode-connected devices.
 
-The sizes are chosen by hand in cells/devices.yaml until the sizing tool fills the same list.
+The sizes are set directly in cells/devices.yaml until the sizing tool fills the same list.
 
 Pins
 ----

@@ -49,10 +49,11 @@ SIGNOFF ERROR fail CI.
 | aalvane/devices.py | reads and checks a device list, writes build/VARIANT/devices.json |
 | aalvane/netlist.py | writes build/VARIANT/netlist/CELL.spice |
 | aalvane/layout/ | the klayout.db generator, writes build/VARIANT/gds/CELL.gds |
-| benches/ | ngspice decks run by `signoff` |
+| benches/ | ngspice decks run by `signoff` (ac and dc by `signoff run`, switch by `signoff sim`) |
+| study/ | short simulations behind figures in the documents |
 | signoff/ | frontend.toml, the locked frontend.limits.toml, pending |
 | tests/ | unit tests, tests/cases/ (own inputs), tests/faults/ (deliberate test bugs) |
-| doc/ | design_review.rst |
+| doc/ | design_review.rst, and the datasheets ota.rst and tswitch.rst |
 
 ## Device list
 
