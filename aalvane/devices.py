@@ -22,7 +22,7 @@ LIMITS = {
     "sg13_hv_nmos": {"w": (0.30e-6, None), "l": (0.45e-6, 10e-6)},
     "sg13_hv_pmos": {"w": (0.30e-6, None), "l": (0.40e-6, 10e-6)},
     "cap_cmim": {"w": (1.14e-6, None), "l": (1.14e-6, None)},
-    "rppd": {"w": (0.40e-6, None), "l": (0.40e-6, None)},
+    "rppd": {"w": (0.50e-6, None), "l": (0.50e-6, None)},
 }
 
 KIT = "ihp-sg13g2"
@@ -62,7 +62,7 @@ def whole(value, where):
     return value
 
 
-def check_device(cell, entry, ports):
+def check_device(cell, entry):
     label = entry.get("name") if isinstance(entry, dict) else None
     where = f"cell {cell}, device {label or '?'}"
     if not isinstance(entry, dict):
@@ -125,7 +125,7 @@ def check_cell(cell, body):
     if not isinstance(body["devices"], list) or not body["devices"]:
         raise DeviceListError(f"cell {cell}: field 'devices' must be a non-empty list")
 
-    devices = [check_device(cell, entry, ports) for entry in body["devices"]]
+    devices = [check_device(cell, entry) for entry in body["devices"]]
     names = [d["name"] for d in devices]
     for name in names:
         if names.count(name) > 1:
@@ -196,8 +196,7 @@ def main(argv=None):
     except DeviceListError as error:
         print(f"aalvane.devices: {error}", file=sys.stderr)
         return 1
-    data = {"variant": args.variant, "source": args.source, **{k: v for k, v in data.items() if k not in ("variant", "source")}}
-    write_json(data, args.output)
+    write_json({**data, "variant": args.variant, "source": args.source}, args.output)
     return 0
 
 

@@ -88,3 +88,20 @@ def test_kit_ranges_at_and_past_the_edge(tmp_path, old, new, accepted):
     else:
         with pytest.raises(devices.DeviceListError):
             devices.read_source(str(path))
+
+
+@pytest.mark.parametrize("kind, terminals, size, accepted", [
+    ("rppd", {"plus": "A", "minus": "VSS", "bulk": "VSS"}, 0.5e-6, True),
+    ("rppd", {"plus": "A", "minus": "VSS", "bulk": "VSS"}, 0.49e-6, False),
+    ("cap_cmim", {"plus": "A", "minus": "VSS"}, 1.14e-6, True),
+    ("cap_cmim", {"plus": "A", "minus": "VSS"}, 1.13e-6, False),
+])
+def test_passive_sizes_at_and_past_the_edge(kind, terminals, size, accepted):
+    device = {"name": "R1", "kind": kind, "terminals": terminals, "w": size, "l": 2e-6,
+              "fingers": 1, "multiplier": 1, "group": "g"}
+    data = {"kit": "ihp-sg13g2", "cells": {"cell": {"ports": ["A", "VSS"], "devices": [device]}}}
+    if accepted:
+        devices.check(data)
+    else:
+        with pytest.raises(devices.DeviceListError, match="R1.*'w'"):
+            devices.check(data)
