@@ -1,4 +1,4 @@
-# Aalvane: device lists, netlists, layouts and sign-off of the front end
+# Aalvane: device tables, device lists, netlists, layouts and sign-off of the front end
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -8,15 +8,16 @@ VARIANTS := beam_loss area_monitor
 VARIANT ?= beam_loss
 CELLS := ota tswitch
 SOURCE := cells/devices.yaml
+TABLES := tswitch_fit.yaml hv_devices.csv
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 
-.PHONY: all views devices netlist gds check test signoff clean
+.PHONY: all views devices netlist gds tables update-tables plot check test signoff clean
 
-all: $(foreach v,$(VARIANTS),build/$(v)/devices.json $(foreach c,$(CELLS),build/$(v)/netlist/$(c).spice build/$(v)/gds/$(c).gds))
+all: $(addprefix build/tables/,$(TABLES)) $(foreach v,$(VARIANTS),build/$(v)/devices.json $(foreach c,$(CELLS),build/$(v)/netlist/$(c).spice build/$(v)/gds/$(c).gds))
 
 # one variant, for the fault builds
 views: devices netlist gds
@@ -29,6 +30,28 @@ $(VENV)/done: pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
+
+$(VENV)/plot: | $(VENV)/done
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[plot]'
+	touch $@
+
+# device tables from ngspice sweeps; signoff's rebuilt check holds them equal to the committed ones
+tables: $(addprefix build/tables/,$(TABLES))
+
+build/tables/tswitch_fit.yaml: aalvane/tswitch.py aalvane/spice.py | $(VENV)/done
+	$(PYTHON) -m aalvane.tswitch $@ --runs build/runs/tswitch
+
+build/tables/hv_devices.csv: aalvane/devicetable.py aalvane/spice.py | $(VENV)/done
+	$(PYTHON) -m aalvane.devicetable $@
+
+# after a change of a sweep, the rebuilt tables replace the committed ones
+update-tables: tables
+	cp $(addprefix build/tables/,$(TABLES)) tables/
+
+plot: doc/tswitch_trade.png
+
+doc/tswitch_trade.png: tables/tswitch_fit.yaml aalvane/plots.py aalvane/tswitch.py | $(VENV)/plot
+	$(PYTHON) -m aalvane.plots $< $@
 
 build/%/devices.json: $(SOURCE) aalvane/devices.py | $(VENV)/done
 	$(PYTHON) -m aalvane.devices $(SOURCE) $@ --variant $*

@@ -9,23 +9,30 @@ measured by the sign-off run. It is proved on two variants, an area monitor and 
 channel.
 
 The first two cells are built now: the OTA (`ota`) and the T-switch (`tswitch`). Their sizes
-are chosen in cells/devices.yaml until the sizing tool fills the same device list. What is not
-built or not met yet stands in signoff/pending, which CI prints.
+are chosen in cells/devices.yaml until the sizing tool fills the same device list. The equation
+engine (aalvane/laws.py), the T-switch leakage-versus-Ron fit and the device tables that the
+sizing will read are built too, and doc/laws.rst lists the laws with their worked cases. What is
+not built or not met yet stands in signoff/pending, which CI prints.
 
 ## Commands
 
-    make          # device lists, SPICE netlists and GDS of both variants, under build/
+    make          # device tables, device lists, SPICE netlists and GDS of both variants, under build/
     make check    # unit tests, then `signoff run` of the beam-loss channel on what make built
 
 Both set up what they need on a fresh machine: make creates a Python environment in .venv and
 installs the package into it. `.ci/run` installs the system packages that it uses, checks that
 the tools below are present, runs `make check` and prints signoff/pending.
 
+Two more targets serve the documents. `make update-tables` copies the tables that make has just
+rebuilt over the committed ones in tables/, after a change of a sweep, and `make plot` draws
+doc/tswitch_trade.png from the committed fit.
+
 ## Tools
 
 | Tool | Used for |
 |---|---|
 | Python 3.11 with numpy, scipy, sympy, PyYAML and pytest (from PyPI, into .venv) | the tool and its tests |
+| matplotlib (from PyPI, into .venv by `make plot` only) | the plots in doc/ |
 | KLayout 0.30 (`klayout -zz -r`) with the kit's PCell library | layout generation |
 | ngspice 45 with the kit's PSP models | benches |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
@@ -33,8 +40,17 @@ the tools below are present, runs `make check` and prints signoff/pending.
 | the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk) | models, PCells and rule decks |
 
 Every make target sets PDK=ihp-sg13g2 and KLAYOUT_PATH to the kit's klayout folder, because
-the machine's default PDK is sky130A. Every package named in the requirements is served, so
-no substitute is used.
+the machine's default PDK is sky130A. The tool's own ngspice runs (aalvane/spice.py) also set
+PDK themselves, load the kit's OSDI models from the deck with `pre_osdi` and point HOME into
+each run's folder, so no .spiceinit of the user's is read. Every package named in the
+requirements is served, so no substitute is used.
+
+The device tables are built by our own sweep (aalvane/devicetable.py) and not by pygmid. We
+read the technology sweep of pygmid's public source (its `sweep` module, the newest version
+in the stored copy we searched): it writes a Spectre netlist, runs `spectre` and reads PSF
+files, so it cannot drive ngspice or load the kit's OSDI subcircuit devices, and Spectre is
+not on this machine. Its lookup half reads only MATLAB files or its own pickles. pygmid was
+therefore not installed.
 
 Sign-off is `signoff run signoff/frontend.toml -D variant=beam_loss`. Only a last line of
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything which failed is on the
@@ -46,6 +62,12 @@ SIGNOFF ERROR fail CI.
 | Path | Contents |
 |---|---|
 | cells/devices.yaml | device list source: every device with its kind, terminals, size and matched group |
+| aalvane/laws.py | the equation engine: the papers' laws and the plan's sizing rules, each solvable for any symbol |
+| aalvane/spice.py | runs ngspice for the tool's own sweeps, one folder and one thread per run |
+| aalvane/tswitch.py | the T-switch sweep and its leakage-versus-Ron fit |
+| aalvane/devicetable.py | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos |
+| aalvane/plots.py | plots for the documents |
+| tables/ | the generated fit and device tables, committed; make rebuilds them into build/tables/ |
 | aalvane/devices.py | reads and checks a device list, writes build/VARIANT/devices.json |
 | aalvane/netlist.py | writes build/VARIANT/netlist/CELL.spice |
 | aalvane/layout/ | the klayout.db generator, writes build/VARIANT/gds/CELL.gds |
@@ -53,7 +75,7 @@ SIGNOFF ERROR fail CI.
 | study/ | short simulations behind figures in the documents |
 | signoff/ | frontend.toml, the locked frontend.limits.toml, pending |
 | tests/ | unit tests, tests/cases/ (own inputs), tests/faults/ (deliberate test bugs) |
-| doc/ | design_review.rst, and the datasheets ota.rst and tswitch.rst |
+| doc/ | design_review.rst, laws.rst, and the datasheets ota.rst and tswitch.rst |
 
 ## Device list
 
