@@ -3,12 +3,12 @@
 import argparse
 import json
 import math
-import os
 import re
 import sys
-import tempfile
 
 import yaml
+
+from aalvane.files import write_text
 
 KINDS = {
     "sg13_hv_nmos": ("d", "g", "s", "b"),
@@ -175,14 +175,7 @@ def check(data, path="device list"):
 
 
 def write_json(data, path):
-    """Writes to a temporary file beside the target and moves it into place when complete."""
-    folder = os.path.dirname(os.path.abspath(path))
-    os.makedirs(folder, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=folder, suffix=".tmp")
-    with os.fdopen(handle, "w") as out:
-        json.dump(data, out, indent=1)
-        out.write("\n")
-    os.replace(temporary, path)
+    write_text(path, json.dumps(data, indent=1) + "\n")
 
 
 def main(argv=None):

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from aalvane import spice
+from aalvane.files import write_text
 
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 
@@ -164,16 +165,7 @@ def build(folder, jobs=None):
 
 def write(path, folder, jobs=None):
     lines = build(folder, jobs)
-    target = os.path.abspath(path)
-    os.makedirs(os.path.dirname(target), exist_ok=True)
-    staging = os.path.join(os.path.dirname(target), f".{os.path.basename(target)}.{os.getpid()}")
-    try:
-        with open(staging, "w", newline="\n") as out:
-            out.write("\n".join(lines) + "\n")
-        os.replace(staging, target)
-    finally:
-        if os.path.exists(staging):
-            os.unlink(staging)
+    write_text(path, "\n".join(lines) + "\n")
     return len(lines) - 3
 
 

@@ -2,7 +2,7 @@
 
 import argparse
 import math
-import os
+import shutil
 import sys
 import tempfile
 import warnings
@@ -12,6 +12,7 @@ import yaml
 from scipy.optimize import OptimizeWarning, curve_fit
 
 from aalvane import spice
+from aalvane.files import write_text
 
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 WIDTHS = (1e-6, 2e-6, 4e-6, 8e-6, 16e-6)
@@ -201,14 +202,7 @@ def build_fit(figures):
 
 
 def write_fit(fit, path):
-    folder = os.path.dirname(os.path.abspath(path))
-    os.makedirs(folder, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=folder, suffix=".tmp")
-    with os.fdopen(handle, "w") as out:
-        out.write(HEADER)
-        yaml.safe_dump(fit, out, sort_keys=False, default_flow_style=None, width=120)
-    os.chmod(temporary, 0o644)
-    os.replace(temporary, path)
+    write_text(path, HEADER + yaml.safe_dump(fit, sort_keys=False, default_flow_style=None, width=120))
 
 
 class FitError(ValueError):
@@ -267,16 +261,18 @@ def predict_leakage(fit, device, kind, temp, ron, length):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sweep the HV devices and write the T-switch leakage-versus-Ron fit.")
     parser.add_argument("output")
-    parser.add_argument("--runs", default=None, help="folder for the ngspice runs (default: a temporary one)")
+    parser.add_argument("--runs", help="folder for the ngspice runs, kept; a temporary one is removed after success")
     parser.add_argument("--jobs", type=int, default=None)
     args = parser.parse_args(argv)
     runs = args.runs or tempfile.mkdtemp(prefix="tswitch-")
     try:
         figures = sweep(runs, args.jobs)
     except spice.SpiceError as error:
-        print(f"aalvane.tswitch: {error}", file=sys.stderr)
+        print(f"aalvane.tswitch: {error} (runs kept in {runs})", file=sys.stderr)
         return 1
     write_fit(build_fit(figures), args.output)
+    if not args.runs:
+        shutil.rmtree(runs)
     return 0
 
 

@@ -113,3 +113,11 @@ def test_missing_garbled_and_foreign_files_are_refused(tmp_path):
     foreign.write_text("devices: {}\n")
     with pytest.raises(tswitch.FitError, match="not a fit file"):
         tswitch.read_fit(str(foreign))
+
+
+def test_failed_sweep_writes_no_fit(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    output = tmp_path / "fit.yaml"
+    assert tswitch.main([str(output), "--runs", str(tmp_path / "runs"), "--jobs", "1"]) == 1
+    assert capsys.readouterr().err.startswith("aalvane.tswitch: ")
+    assert not output.exists()
