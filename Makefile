@@ -16,7 +16,7 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 
-.PHONY: all views devices netlist gds tables update-tables plot check test signoff clean
+.PHONY: all views devices netlist gds tables update-tables plot check test signoff agreement clean
 
 all: $(addprefix build/tables/,$(TABLES)) $(foreach v,$(VARIANTS),build/$(v)/devices.json $(foreach c,$(CELLS),build/$(v)/netlist/$(c).spice build/$(v)/gds/$(c).gds))
 
@@ -66,7 +66,7 @@ $(foreach c,$(CELLS),build/%/gds/$(c).gds) &: build/%/devices.json aalvane/devic
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r aalvane/layout/generate.py -rd devices=$< -rd out=build/$*/gds; status=$$?; rm -rf $$scratch; exit $$status
 
 # tests and sign-off
-check: test signoff
+check: test signoff agreement
 
 test: | $(VENV)/done
 	$(PYTHON) -m pytest -q
@@ -78,6 +78,12 @@ signoff-%: all
 	start=$$(date +%s); $(SIGNOFF) run signoff/frontend.toml -D variant=$* | tee build/signoff-$*.out; \
 	echo "signoff of $* took $$(( $$(date +%s) - start )) s"
 	tail -n 1 build/signoff-$*.out | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+
+# every predicted figure against its simulated twin; exits 1 on a miss that signoff/pending does not list
+agreement: $(addprefix agreement-,$(VARIANTS))
+
+agreement-%: signoff-%
+	$(PYTHON) -m aalvane.checks.agreement $*
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""The prediction sheet: every predicted figure in SI and in the unit that its bench prints."""
+"""The prediction and measured sheets: every figure in SI and in the unit that its bench prints."""
 
 import csv
 import dataclasses
@@ -6,6 +6,7 @@ import io
 import math
 import os
 import re
+import tomllib
 
 from aalvane.files import read_text, write_text
 
@@ -269,14 +270,15 @@ def read_row(fields, where):
     return Prediction(figure, row["equation"], value_si, row["corner"], row["note"])
 
 
-def read_prediction(path):
+def read_sheet(path):
+    """The predictions, and the figures not predicted as (figure, reason)."""
     try:
         text = read_text(path, SheetError)
     except SheetError as error:
         raise SheetError(f"{path}: {error}") from None
 
     reader = csv.reader(io.StringIO(text, newline=""), strict=True)
-    predictions = []
+    predictions, not_predicted = [], []
     figure_line, corner_line, unpredicted_line = {}, {}, {}
     try:
         header = next(reader, None)
@@ -307,9 +309,222 @@ def read_prediction(path):
             figure_line.setdefault(figure, reader.line_num)
             if prediction is None:
                 unpredicted_line[figure] = reader.line_num
+                not_predicted.append((figure, fields[7]))
             else:
                 corner_line[(figure, corner)] = reader.line_num
                 predictions.append(prediction)
     except csv.Error as error:
         raise SheetError(f"{path}: line {reader.line_num}: garbled: {error}") from None
-    return predictions
+    return predictions, not_predicted
+
+
+def read_prediction(path):
+    return read_sheet(path)[0]
+
+
+# the sign-off configuration
+
+@dataclasses.dataclass
+class Setup:
+    """What the measured sheet needs of a sign-off configuration, with its variables filled in."""
+    name: str
+    rows: dict      # [[spec]] row: figure
+    corners: list
+    logs: dict      # [[bench]]: the log that holds its printed lines
+
+
+def expand(value, names):
+    """$name and ${name} from [vars]; other dollar signs stay, as signoff leaves them."""
+    return re.sub(r"\$\{(\w+)\}|\$(\w+)", lambda match: str(names.get(match[1] or match[2], match[0])), value)
+
+
+def read_toml(path):
+    try:
+        text = read_text(path, SheetError)
+    except SheetError as error:
+        raise SheetError(f"{path}: {error}") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SheetError(f"{path}: garbled: {error}") from None
+
+
+def read_setup(config, variant, root="."):
+    """The rows, corners and benches of config and of the files that it includes, for one variant.
+
+    Included paths are taken from root, as signoff takes them from the project folder.
+    """
+    top = read_toml(os.path.join(root, config))
+    names = {**top.get("vars", {}), "variant": variant}
+    tables = {"spec": [], "corner": [], "bench": []}
+    todo, seen = [config], set()
+    while todo:
+        path = todo.pop(0)
+        if path in seen:
+            continue
+        seen.add(path)
+        data = top if path == config else read_toml(os.path.join(root, path))
+        included = data.get("include", [])
+        todo += [expand(name, names) for name in ([included] if isinstance(included, str) else included)]
+        for key, entries in tables.items():
+            entries += [(path, entry) for entry in data.get(key, [])]
+
+    rows = {}
+    for path, entry in tables["spec"]:
+        name = entry.get("name", "")
+        if name in rows:
+            raise SheetError(f"{path}: [[spec]] row {name!r} again")
+        rows[name] = expand(entry.get("figure", ""), names)
+    corners = [str(entry.get("name", "")) for _, entry in tables["corner"]]
+    logs = {entry.get("name", ""): "run.log" if "deck" in entry else "command.log" for _, entry in tables["bench"]}
+    # signoff names a configuration without a name after its file
+    name = expand(top.get("name", os.path.splitext(os.path.basename(config))[0]), names)
+    return Setup(name, rows, list(dict.fromkeys(corners)), logs)
+
+
+# the measured sheet
+
+VALUES_COLUMNS = ("row", "where", "value", "unit", "netlist")
+MEASURED_COLUMNS = ("figure", "where", "value_si", "si_unit", "value", "unit", "netlist", "source")
+
+
+@dataclasses.dataclass
+class Measurement:
+    figure: str
+    where: str
+    value: float    # SI
+    netlist: str    # as values.csv gives it, empty for a value from a log
+    source: str
+
+
+def signoff_unit(figure):
+    """The unit as the limits file spells it in ASCII (uA, um2, kohm)."""
+    return unit_of(figure)[2].replace("µ", "u").replace("²", "2").replace("Ω", "ohm")
+
+
+def read_values(path, setup):
+    """Every line of signoff's spec/values.csv as a Measurement, its row named by its figure."""
+    try:
+        text = read_text(path, SheetError)
+    except SheetError as error:
+        raise SheetError(f"{path}: {error}") from None
+
+    reader = csv.reader(io.StringIO(text, newline=""), strict=True)
+    measurements = []
+    try:
+        header = next(reader, None)
+        if header is None or tuple(header) != VALUES_COLUMNS:
+            raise SheetError(f"{path}: line 1: the columns must be {', '.join(VALUES_COLUMNS)}")
+        for fields in reader:
+            where = f"{path}: line {reader.line_num}"
+            if len(fields) != len(VALUES_COLUMNS):
+                raise SheetError(f"{where}: {len(fields)} fields, not {len(VALUES_COLUMNS)}")
+            row, place, value, unit, netlist = fields
+            figure = setup.rows.get(row)
+            if figure is None:
+                raise SheetError(f"{where}: the configuration has no [[spec]] row {row!r}")
+            if not figure:
+                raise SheetError(f"{where}: the [[spec]] row {row} names no figure")
+            try:
+                expected = signoff_unit(figure)
+            except SheetError as error:
+                raise SheetError(f"{where}: row {row}: {error}") from None
+            if unit != expected:
+                raise SheetError(f"{where}: row {row} is in {unit!r}, but its figure {figure} is in {expected}")
+            if not place.strip():
+                raise SheetError(f"{where}: row {row} says not where it was measured")
+            number = number_field(value, f"{where}, field 'value'")
+            measurements.append(Measurement(figure, place, from_named(figure, number), netlist, f"{path} line {reader.line_num}"))
+    except csv.Error as error:
+        raise SheetError(f"{path}: line {reader.line_num}: garbled: {error}") from None
+    return measurements
+
+
+def run_where(folder, corners):
+    """signoff's where label of a run folder (tt_temp_85 is 'tt temp=85'), or None for a Monte Carlo sample."""
+    if re.search(r"_sample_\d+$", folder):
+        return None
+    # longest name first, so ss_hot_temp_85 is not read as ss with hot=temp
+    for corner in sorted(corners, key=len, reverse=True):
+        if folder == corner:
+            return corner
+        if not folder.startswith(corner + "_"):
+            continue
+        words = folder[len(corner) + 1:].split("_")
+        pairs = list(zip(words[::2], words[1::2]))
+        if len(words) % 2 == 0 and all(re.fullmatch(r"[A-Za-z]\w*", name) and NUMBER.match(value) for name, value in pairs):
+            return " ".join([corner] + [f"{name}={value}" for name, value in pairs])
+    raise SheetError(f"run folder {folder}: not a corner of the configuration ({', '.join(corners)}) or one with conditions")
+
+
+def log_values(path, figure):
+    """[(value in SI, source)] of the lines 'name = number' for this figure; the rest of the log is ngspice's own."""
+    name = figure.split(".", 1)[1]
+    line_of = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S*)", re.IGNORECASE)
+    try:
+        text = read_text(path, SheetError)
+    except SheetError as error:
+        raise SheetError(f"{path}: {error}") from None
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if match := line_of.match(line):
+            value = number_field(match[1], f"{path}: line {number}, {name}")
+            found.append((from_named(figure, value), f"{path} line {number}"))
+    return found
+
+
+def read_logs(spec, figure, setup):
+    """The figure from the logs of its bench's runs under signoff's spec folder, leaving out the samples."""
+    bench = figure.split(".", 1)[0]
+    log = setup.logs.get(bench)
+    folder = os.path.join(spec, bench)
+    if log is None or not os.path.isdir(folder):
+        return []
+    measurements = []
+    for run in sorted(os.listdir(folder)):
+        if not os.path.isdir(os.path.join(folder, run)):
+            continue
+        where = run_where(run, setup.corners)
+        if where is None:
+            continue
+        for value, source in log_values(os.path.join(folder, run, log), figure):
+            measurements.append(Measurement(figure, where, value, "", source))
+    return measurements
+
+
+def read_measured(results, setup, figures):
+    """values.csv of a sign-off results folder, then the logs for each of these figures that no [[spec]] row names.
+
+    A row that gave no value is not looked up in the logs, because signoff has judged its runs already.
+    """
+    spec = os.path.join(results, "spec")
+    measurements = read_values(os.path.join(spec, "values.csv"), setup)
+    named = set(setup.rows.values())
+    for figure in dict.fromkeys(figures):
+        if figure not in named:
+            measurements += read_logs(spec, figure, setup)
+    return measurements
+
+
+def measured_csv_text(measurements, inputs):
+    out = io.StringIO()
+    out.write(f"# written by aalvane.checks.agreement from {inputs}, do not edit\n")
+    writer = csv.writer(out, lineterminator="\n")
+    writer.writerow(MEASURED_COLUMNS)
+    for measurement in measurements:
+        si_unit, _, unit = unit_of(measurement.figure)
+        writer.writerow([
+            measurement.figure, measurement.where,
+            f"{measurement.value:.6g}", si_unit,
+            f"{to_named(measurement.figure, measurement.value):.6g}", unit,
+            measurement.netlist, measurement.source,
+        ])
+    return out.getvalue()
+
+
+def write_measured(folder, measurements, inputs, page):
+    """measured.csv from the measurements and measured.md from the report's page."""
+    # both texts complete before either file is touched
+    table = measured_csv_text(measurements, inputs)
+    write_text(os.path.join(folder, "measured.csv"), table)
+    write_text(os.path.join(folder, "measured.md"), page)

@@ -198,6 +198,18 @@ def actual(role, current, width):
     return gm_id, devicetable.lookup(device, "tt", length, vds, gm_id, vsb)
 
 
+def gain_at(role, current, width, vds):
+    """gm/gds at the device's own Vds, linear between the table's two Vds columns and held
+    at the nearer one outside them. The body stays at the role's, because the NMOS tables
+    hold no body column; so the NMOS cascode's gmb is left out."""
+    device, length, _, _, vsb = ROLES[role]
+    ratios = []
+    for column in devicetable.DRAINS:
+        gm_id = devicetable.gm_id_at(device, "tt", length, column, current / width, vsb)
+        ratios.append(devicetable.lookup(device, "tt", length, column, gm_id, vsb).gm_gds)
+    return float(np.interp(vds, devicetable.DRAINS, ratios))
+
+
 def diode_gm_id(role, vgs):
     """The gm/ID at which a diode-connected device of this role sits at |Vgs|."""
     device, length, _, vds, vsb = ROLES[role]
@@ -291,17 +303,27 @@ def size_ota(sizing):
     ]
     sizing.devices["ota"] = {"ports": ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"], "devices": devices}
 
-    # small-signal figures at tt from the tables
+    # small-signal figures at tt from the tables, each device's gm/gds at its own Vds with OUT at VCM
     pair_gm_id, pair_point = actual("pair", tail / 2, pair_w)
     gm_pair = pair_gm_id * tail / 2
     gm_sink = sink_gm_id * SINK_UNITS * IBIAS
     gm_mirror = mirror_gm_id * branch
-    fold = 1 / (gm_sink / sink_point.gm_gds + gm_pair / pair_point.gm_gds)
-    down = casn_point.gm_gds * fold
-    up = casp_point.gm_gds * mirror_point.gm_gds / gm_mirror
+    fold_v = sink_point.vdsat + CASCODE_MARGIN
+    tail_v = VCM + pair_point.vgs
+    own = {
+        "sink": gain_at("sink", SINK_UNITS * IBIAS, SINK_UNITS * sink_unit, fold_v),
+        "pair": gain_at("pair", tail / 2, pair_w, tail_v - fold_v),
+        "cascode_n": gain_at("cascode_n", branch, casn_w, VCM - fold_v),
+        "mirror": gain_at("mirror", branch, mirror_w, mirror_vds),
+        "cascode_p": gain_at("cascode_p", branch, casp_w, VDD - mirror_vds - VCM),
+    }
+    fold = 1 / (gm_sink / own["sink"] + gm_pair / own["pair"])
+    down = own["cascode_n"] * fold
+    up = own["cascode_p"] * own["mirror"] / gm_mirror
     rout = down * up / (down + up)
     sizing.note("gm_pair", gm_pair, "S", "gm/ID of the drawn pair at half the tail, from the tt table")
-    sizing.note("rout", rout, "Ω", "(gm·ro of MN4)·(ro of MN2 ∥ ro of MP2) ∥ (gm·ro of MP6)·(ro of MP4)")
+    sizing.note("rout", rout, "Ω", "(gm·ro of MN4)·(ro of MN2 ∥ ro of MP2) ∥ (gm·ro of MP6)·(ro of MP4), "
+                "each at its own Vds with OUT at VCM, no body effect")
     sizing.note("vcn", vcn, "V", "Vgs of MN4 + Vdsat of MN2 + margin")
     sizing.note("vcp", vcp, "V", "Vsg of MP6 + Vdsat of MP4 + margin")
 
@@ -321,7 +343,7 @@ def size_ota(sizing):
         sheets.Prediction("ac.ugf_mhz", printed("f_u = gm1/(2*pi*CL)"), ugf, "tt"),
         sheets.Prediction("dc.idd_ua", printed("Idd = Itail + 2*Ibranch + 3*IBIAS"), supply, "all",
                           "IBIAS itself comes from its own source"),
-        sheets.Prediction("dc.offset_mv", laws.OFFSET_SIGMA.text(), offset, "tt", "sigma of the 40 samples"),
+        sheets.Prediction("dc.offset_mv", laws.OFFSET_SIGMA.text(), offset, "tt, sigma of 40 samples"),
     ]
     return gm_pair
 
@@ -468,9 +490,9 @@ def predict_block(sizing, leak_27, fit, length, gm1):
     linearity = laws.line_fit(RATE_CURRENTS, rates(RATE_CURRENTS))[0]
     stretch = laws.line_fit(RATE_CURRENTS + (STRETCH_CURRENT,), rates(RATE_CURRENTS + (STRETCH_CURRENT,)))[0]
     sizing.predictions += [
-        sheets.Prediction("leak.sum_leak_fa", printed("I_leak = 2*I_inner(Ron, L)"), 2 * leak_27, "worst of five at 27 C",
+        sheets.Prediction("leak.sum_leak_fa", printed("I_leak = 2*I_inner(Ron, L)"), 2 * leak_27, "greatest of tt ss ff sf fs",
                           "inner devices of the reset and dump T-switches, from the fit"),
-        sheets.Prediction("leak.sum_leak_fa", printed("I_leak = 2*I_inner(Ron, L)"), 2 * leak_85, "worst of five at 85 C",
+        sheets.Prediction("leak.sum_leak_fa", printed("I_leak = 2*I_inner(Ron, L)"), 2 * leak_85, "greatest of tt ss ff sf fs at temp=85",
                           "the stretch row"),
         sheets.Prediction("rate.qref_fc", laws.REFERENCE_CHARGE.text(), qref, "tt"),
         sheets.Prediction("rate.linearity_pct", printed("rate = I/(Qref*(1 - e/Vref))"),

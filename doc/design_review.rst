@@ -67,7 +67,9 @@ Findings on the first plan
      - The cascode_shorted fault entry: its patch merges the OTA's output-branch cascode
        nets in aalvane/sizing.py, make rebuilds the device list, the netlist and the GDS,
        and spec:ota_gain fails in `signoff run` of both variants. Every T-switch middle node
-       of the integrator is labelled in its top cell. The tie faults are not built yet.
+       of the integrator is labelled in its top cell. The tie faults patch the sizing to
+       draw the reset T-switch in place without its tie; the clamp row catches them, and
+       the leakage row cannot (R7 and B3).
    * - R6
      - Channel 2's injector could only push charge into its own IN. Joined to channel 1 it
        drove OUT below its swing in three events, and channel 1 never counted.
@@ -84,7 +86,11 @@ Findings on the first plan
        leakage bench holds RST low and the injector idle.
      - The integrator's T-switches tie their middle nodes while EN is low, and MTIE ties the
        Cref top plate while INJ_TIE is high. The dc and loop benches hold INJ_TIE high and
-       the other phases low. Not built yet: the leak bench and the vds_clamp row.
+       the other phases low. The leak bench (benches/leak.sp) holds RST, INJ_DUMP and
+       INJ_CAL low and INJ_TIE high, and its deck says so. On the clean design the vds_clamp
+       row reads under 1e-8 mV at the five corners of both variants; with the reset tie
+       removed it reads 645 mV (beam-loss) and 820 mV (area monitor), and
+       tswitch_tie_removed_clamp fails in `signoff run` of both variants.
    * - R8
      - A bench printing SI values under a name with a unit suffix is read 15 decades off, or
        refused for a missing prefix.
@@ -93,8 +99,10 @@ Findings on the first plan
        sheets convert once, from the suffix.
      - The ac, dc and loop benches print gain_db, ugf_mhz, idd_ua, offset_mv and pm_deg in
        those units. aalvane/sheets.py converts from the suffix, and tests/test_sheets.py
-       holds qref_fc = 1000 against 1e-12 C written out in the test. Not built yet: the
-       measured sheet.
+       holds qref_fc = 1000 against 1e-12 C written out in the test. The leak bench prints
+       sum_leak_fa and clamp_vds_mv in fA and mV. The measured sheet converts signoff's values
+       from the same suffixes, and tests/test_sheets.py holds 1.00765 fA from a sign-off run
+       to 1.00765e-15 A.
    * - R9
      - With VTH at 2.0 V the first count after reset needs 3.2 pC, which is 32 windows of
        100 s at 1 fA.
@@ -112,10 +120,10 @@ Findings on the first plan
        and An = 7 mV·µm per device.
      - The prediction sheet gives 0.968 mV for the sized OTA, and the dc bench's 40-run
        Monte Carlo on the extracted integrator reads 0.957 mV (beam-loss run) and 0.861 mV
-       (area-monitor run), both within 12 %. Not built yet: the agreement check. The
-       schematic netlist of the first hand sizes read 1.15 mV against 0.88 mV extracted,
-       because the kit draws one 3 nm length error for a whole multi-finger device, so the
-       agreement check must compare with the extracted run.
+       (area-monitor run), both within 12.4 %. The schematic netlist of the first hand
+       sizes read 1.15 mV against 0.88 mV extracted, because the kit draws one 3 nm length
+       error for a whole multi-finger device, so the agreement check holds the prediction
+       to the extracted run, within 20 %, after every sign-off.
 
 Cases from the second review
 ----------------------------
@@ -200,7 +208,8 @@ within a few per cent of the fit, and found these four cases.
      - low
      - The agreement check will compare linearity_pct at tt, where the prediction's gm1
        holds. Predicting each corner with its own gm1 is left for the rate bench.
-     - Not built yet: the rate bench and the agreement check.
+     - The agreement check is built. Not built yet: the rate bench, so the linearity
+       figures stand as listed misses without a twin.
    * - B3
      - The three T-switches share one cell, so a patch that drops the tie from that cell
        drops the ties of the dump and calibration switches too, and the tie fault tests more
@@ -208,7 +217,11 @@ within a few per cent of the fit, and found these four cases.
      - low
      - The tie fault patches the reset instance only (the sizing can give it its own cell
        under the patch).
-     - Not built yet: the tswitch_tie_removed fault entries.
+     - The patch tests/faults/tswitch_tie_removed.patch draws the reset T-switch in place
+       in the integrator without MT; the dump and calibration switches keep the shared cell
+       and their ties (tests/test_leak.py applies it to a copy and reads the device list).
+       Its leakage entry stays open as frontend:faults:tswitch_tie_removed: the summing node
+       gains about 0.6 fA (beam-loss) and 0.8 fA (area monitor) against the 20 fA row.
    * - B4
      - The area monitor's two 2.05 µm inner devices leak about 2.0 fA at 27 °C (9.1 fA each
        at 85 °C), as much as its least current of 2 fA. The width comes from adding the OTA's
@@ -218,5 +231,5 @@ within a few per cent of the fit, and found these four cases.
      - Kept. The leakage row is met with margin, and the leakage-reference channel of the
        neighbour block is there to subtract it. Budgeting the two settlings side by side is
        left for a later sizing change.
-     - The leakage bench, not built yet. The switch bench reads 0.98 fA to 1.00 fA per
-       device at 27 °C (doc/tswitch.rst).
+     - The leak bench reads 1.97 fA to 2.00 fA for the area monitor's summing node over the
+       five corners at 27 °C, and 17.1 fA to 18.2 fA at 85 °C (doc/tswitch.rst).

@@ -189,10 +189,19 @@ Figures
 -------
 
 The table holds the tool's prediction and the figure that `signoff run` measured on the
-netlist extracted from the GDS, over the seven corners. Both come from
+netlist extracted from the GDS, over the seven corners. The measured figures come from
 ``signoff run signoff/frontend.toml -D variant=...`` in .ci/run on a clean clone of main on
-2026-12-20, in the change that built the block. The offset sigma is from 40 fixed-seed samples at tt, whose own standard error is
-about 11 %, so the two variants read different sigmas of the same OTA.
+2026-12-20, in the change that built the block; the leak bench's runs of the next change
+read the same. The offset sigma is from 40 fixed-seed samples at tt, whose own standard
+error is about 11 %, so the two variants read different sigmas of the same OTA.
+
+The gain was first predicted at 81.56 dB with every ro taken at the table's 0.5 V or 1.5 V
+column, 20.8 % of the measured gain below it. The sizing now reads each device's gm/gds at its
+own Vds with OUT at VCM (the NMOS cascode at 0.71 V, not 0.5 V) and predicts 82.76 dB, 9.0 %
+below. The NMOS cascode's body effect is still left out, because the tables hold no body
+column for the NMOS; it would raise the prediction toward the measurement. The agreement check (aalvane/checks/agreement.py)
+holds every predicted figure to its twin within 20 % after each sign-off, and writes both
+sheets side by side in build/VARIANT/measured.md.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +213,7 @@ about 11 %, so the two variants read different sigmas of the same OTA.
      - Beam-loss channel
    * - OTA DC gain, ac.gain_db
      - ≥ 70 dB
-     - 81.56 dB (tt)
+     - 82.76 dB (tt)
      - 83.42 dB to 83.73 dB
      - 83.42 dB to 83.73 dB
    * - OTA unity-gain frequency, ac.ugf_mhz
@@ -233,8 +242,40 @@ about 11 %, so the two variants read different sigmas of the same OTA.
      - 15,671 µm²
      - 15,671 µm²
 
-The leakage, clamp, count-rate and calibration figures are predicted in
-build/VARIANT/prediction.md, but their benches are not written yet, so nothing measures them.
+Summing-node leakage
+--------------------
+
+benches/leak.sp forces IN to VCM, holds every T-switch off with its tie closed, and steps OUT
+over the swing (doc/tswitch.rst gives the deck and the figures per corner). In the same
+``signoff run`` of each variant on 2026-12-20, for the leakage issue:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Predicted, worst of five
+     - Area monitor, worst of five
+     - Beam-loss channel, worst of five
+   * - leakage, leak.sum_leak_fa at 27 °C
+     - ≤ 20 fA
+     - 2.01 fA and 1.04 fA
+     - 2.00 fA (ss)
+     - 1.04 fA (ss)
+   * - leakage_85c, the same at 85 °C
+     - ≤ 100 fA (stretch)
+     - 18.3 fA and 10.1 fA
+     - 18.2 fA (ss)
+     - 10.1 fA (ss)
+   * - vds_clamp, leak.clamp_vds_mv
+     - ≤ 100 mV
+     - not predicted
+     - 8.2e-9 mV (ss)
+     - 6.7e-9 mV (ss)
+
+Both rows hold at the five process corners. The count-rate and calibration figures are
+predicted in build/VARIANT/prediction.md, but their benches are not written yet, so nothing
+measures them.
 
 Stability
 ---------

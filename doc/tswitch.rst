@@ -117,3 +117,81 @@ visible, which is what the tie is for. The first hand-sized cell (4/0.5 µm) rea
 
 Note that the operating point of this bench converges only with reltol at its default. At
 1e-4 the ss corner falls back to a transient operating point that reads nanoamperes.
+
+In the block: the leak bench
+----------------------------
+
+benches/leak.sp holds the integrator with every T-switch off and its tie closed (RST,
+INJ_DUMP and INJ_CAL low, INJ_TIE high), forces IN to VCM through a source that measures its
+current, and steps OUT from 0.5 V to 2.8 V in eleven steps of 0.23 V, each its own operating
+point with gmin at 1e-18 S. It prints sum_leak_fa, the largest current into IN over the
+steps, and clamp_vds_mv, the largest |Vds| of the two inner devices on IN (MSB of the reset
+and dump switches), read between IN and their labelled middle nodes. The deck takes VCM as
+its ground: each cmim unit has 55 mΩ in series with its plate, and with IN at 1.2 V the
+rounding of the node voltages across those resistors read 1.4 pA at 27 °C and 85 °C alike.
+
+The figures below are from ``signoff run signoff/frontend.toml -D variant=...`` on the
+extracted netlists, run on 2026-12-20 for the leakage issue. The prediction is the fit's
+off current of one inner device at its Ron and length, twice, at the worst of the five
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Area monitor, 27 °C
+     - Area monitor, 85 °C
+     - Beam-loss, 27 °C
+     - Beam-loss, 85 °C
+   * - tt
+     - 1.97 fA
+     - 17.5 fA
+     - 1.01 fA
+     - 9.61 fA
+   * - ss
+     - 2.00 fA
+     - 18.2 fA
+     - 1.04 fA
+     - 10.1 fA
+   * - ff
+     - 1.99 fA
+     - 17.1 fA
+     - 1.00 fA
+     - 9.29 fA
+   * - sf
+     - 1.97 fA
+     - 17.8 fA
+     - 1.02 fA
+     - 9.85 fA
+   * - fs
+     - 1.97 fA
+     - 17.2 fA
+     - 1.00 fA
+     - 9.43 fA
+   * - fit, worst corner
+     - 2.01 fA
+     - 18.3 fA
+     - 1.04 fA
+     - 10.1 fA
+   * - limit
+     - 20 fA
+     - 100 fA (stretch)
+     - 20 fA
+     - 100 fA (stretch)
+
+The current is the junctions of the two diffusions on IN. study/junction_leak.sh simulates
+one such diffusion alone: 0.504 fA for the beam-loss channel's 1.00/0.50 µm device and
+0.983 fA for the area monitor's 2.05/0.45 µm device at tt, so twice these, 1.008 fA and
+1.965 fA, match the bench at tt to the third digit. tests/test_leak.py makes the same
+comparison on the fixed-size integrator (4 µm switches) in every test run.
+
+The clamp row reads under 1e-8 mV at every corner: the tie holds each middle node within
+nanovolts of IN.
+
+With the reset switch's tie removed (the tswitch_tie_removed faults), its middle node floats
+where the off currents of MSA and MSB and its own junction balance, 0.64 V (beam-loss) and
+0.81 V (area monitor) from IN with OUT at 0.5 V. The clamp row sees it at once (645 mV and
+820 mV at the worst corner). The summing node gains only MSB's off current at that Vds,
+about 0.6 fA and 0.8 fA, so the leakage row reads 1.67 fA and 2.81 fA and cannot see the fault;
+that entry stays in signoff/pending as a listed miss. These figures are from
+``signoff sim ... leak`` on copies with the patch applied and ``make views`` run.

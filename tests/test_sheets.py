@@ -226,3 +226,194 @@ def test_named_value_must_match_si_value(tmp_path, value, taken):
     else:
         with pytest.raises(SheetError, match="line 2"):
             sheets.read_prediction(str(path))
+
+
+# the measured sheet: signoff's values.csv and run logs
+
+# values.csv, ac_tt_run.txt and loop_tt_command.txt are trimmed copies from
+# build/signoff/frontend-beam_loss of `signoff run signoff/frontend.toml -D variant=beam_loss`
+# with the leak bench; the logs are renamed because git ignores *.log.
+AGREEMENT = os.path.join(os.path.dirname(__file__), "cases", "agreement")
+
+
+def agreement_case(name):
+    return os.path.join(AGREEMENT, name)
+
+
+@pytest.fixture
+def setup(tmp_path):
+    os.makedirs(tmp_path / "signoff")
+    for name in ("frontend.toml", "frontend.limits.toml"):
+        with open(agreement_case(name), encoding="utf-8") as source:
+            (tmp_path / "signoff" / name).write_text(source.read(), encoding="utf-8")
+    return sheets.read_setup("signoff/frontend.toml", "beam_loss", str(tmp_path))
+
+
+def values_with(tmp_path, old, new):
+    with open(agreement_case("values.csv"), encoding="utf-8", newline="") as source:
+        text = source.read()
+    assert old in text
+    path = tmp_path / "values.csv"
+    path.write_text(text.replace(old, new, 1), encoding="utf-8", newline="")
+    return str(path)
+
+
+def test_setup_of_the_copied_configuration(setup):
+    assert setup.name == "frontend-beam_loss"
+    assert setup.rows["leakage_85c"] == "leak.sum_leak_fa"
+    assert setup.rows["area"] == "integrator.area_um2"
+    assert setup.corners == ["tt", "ss", "ff", "sf", "fs", "ss_hot", "ff_cold"]
+    assert setup.logs == {"ac": "run.log", "dc": "run.log", "loop": "command.log", "leak": "run.log"}
+
+
+def test_copied_values_in_si_against_hand_values(setup):
+    measured = sheets.read_values(agreement_case("values.csv"), setup)
+    assert len(measured) == 25
+    first = measured[0]
+    assert (first.figure, first.where, first.netlist) == ("leak.sum_leak_fa", "tt", "layout")
+    # 1.00765 fA
+    assert first.value == pytest.approx(1.00765e-15, rel=1e-12, abs=0)
+
+    by_where = {(m.figure, m.where): m.value for m in measured}
+    assert by_where[("dc.idd_ua", "ss_hot")] == pytest.approx(1.0959872286e-4, rel=1e-12, abs=0)
+    assert by_where[("dc.offset_mv", "tt, sigma of 40 samples")] == pytest.approx(9.574853024297352e-4, rel=1e-12, abs=0)
+    assert by_where[("leak.sum_leak_fa", "ss temp=85")] == pytest.approx(1.01318e-14, rel=1e-12, abs=0)
+    assert by_where[("integrator.area_um2", "the bounding box of integrator")] == pytest.approx(1.56708256e-8, rel=1e-12, abs=0)
+    assert by_where[("ac.gain_db", "tt")] == 83.58186
+    # one bench may print a figure several times at one corner
+    assert [m.value for m in measured if m.figure == "loop.pm_deg"] == [75.962, 90.894, 74.817]
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("leakage,ss,1.04209,fA,layout", "leakage,ss,1.04209,fA", ["line 3", "4 fields, not 5"]),
+    ("leakage,ss,1.04209,fA", "leakage,ss,1.04209 fA,fA", ["line 3", "'value'", "1.04209 fA"]),
+    ("leakage,ss,1.04209,fA", "leakage,ss,nan,fA", ["line 3", "'value'", "nan"]),
+    ("supply_current,ss,109.33860509,uA", "supply_current,ss,109.33860509,mA", ["line 14", "'mA'", "dc.idd_ua", "uA"]),
+    ("leakage,ss,1.04209,fA", "leakage,ss,1.04209,pA", ["line 3", "'pA'", "fA"]),
+    ("leakage,ss,1.04209,fA", "leak,ss,1.04209,fA", ["line 3", "no [[spec]] row 'leak'"]),
+    ("leakage,ss,", "leakage,,", ["line 3", "not where"]),
+    ("row,where,value,unit,netlist", "row,where,value,unit", ["line 1", "columns"]),
+    ('"tt, sigma of 40 samples"', '"tt, sigma of 40 samples"x', ["line 20", "garbled"]),
+])
+def test_garbled_values_are_refused_with_their_line(tmp_path, setup, old, new, words):
+    path = values_with(tmp_path, old, new)
+    with pytest.raises(SheetError) as caught:
+        sheets.read_values(path, setup)
+    for word in words:
+        assert word in str(caught.value)
+
+
+def test_unknown_suffix_of_a_row_is_refused(tmp_path, setup):
+    setup.rows["leakage"] = "leak.sum_leak_fx"
+    with pytest.raises(SheetError) as caught:
+        sheets.read_values(agreement_case("values.csv"), setup)
+    for word in ("line 2", "leakage", "leak.sum_leak_fx", "'_fx'"):
+        assert word in str(caught.value)
+
+
+def test_missing_values_are_refused(tmp_path, setup):
+    with pytest.raises(SheetError, match="values.csv: can't be read"):
+        sheets.read_values(str(tmp_path / "values.csv"), setup)
+
+
+@pytest.mark.parametrize("figure, unit", [
+    ("dc.idd_ua", "uA"), ("integrator.area_um2", "um2"), ("leak.sum_leak_fa", "fA"),
+    ("dc.offset_mv", "mV"), ("ac.gain_db", "dB"), ("loop.pm_deg", "deg"), ("rate.linearity_pct", "%"),
+])
+def test_units_as_the_limits_file_spells_them(figure, unit):
+    assert sheets.signoff_unit(figure) == unit
+
+
+CORNERS = ["tt", "ss", "ff", "sf", "fs", "ss_hot", "ff_cold"]
+
+
+@pytest.mark.parametrize("folder, where", [
+    ("tt", "tt"),
+    ("ss_hot", "ss_hot"),
+    ("tt_temp_85", "tt temp=85"),
+    ("ss_temp_85", "ss temp=85"),
+    ("ss_hot_temp_85", "ss_hot temp=85"),
+    ("ff_cold_temp_-40_vdd_3.0", "ff_cold temp=-40 vdd=3.0"),
+    ("tt_sample_12", None),
+    ("tt_temp_85_sample_3", None),
+])
+def test_where_of_a_run_folder(folder, where):
+    assert sheets.run_where(folder, CORNERS) == where
+
+
+@pytest.mark.parametrize("folder", ["typical", "tt_temp", "tt_85_temp", "ss_hot_x"])
+def test_unknown_run_folder_is_refused(folder):
+    with pytest.raises(SheetError, match=f"run folder {folder}"):
+        sheets.run_where(folder, CORNERS)
+
+
+def test_figure_from_a_deck_log():
+    # ngspice prints ugf_mhz = 2.285557e+01, which is 22.85557 MHz
+    assert sheets.log_values(agreement_case("ac_tt_run.txt"), "ac.ugf_mhz") == [
+        (pytest.approx(2.285557e7, rel=1e-12, abs=0), agreement_case("ac_tt_run.txt") + " line 15"),
+    ]
+    assert sheets.log_values(agreement_case("ac_tt_run.txt"), "ac.idd_ua") == []
+
+
+def test_figure_printed_three_times_in_a_command_log():
+    values = [value for value, _ in sheets.log_values(agreement_case("loop_tt_command.txt"), "loop.pm_deg")]
+    assert values == [75.962, 90.894, 74.817]
+
+
+def test_log_line_without_a_number_is_refused(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Note: ngspice\nugf_mhz = failed\n", encoding="utf-8")
+    with pytest.raises(SheetError) as caught:
+        sheets.log_values(str(log), "ac.ugf_mhz")
+    for word in ("line 2", "ugf_mhz", "'failed'"):
+        assert word in str(caught.value)
+
+
+def make_runs(tmp_path, runs):
+    spec = tmp_path / "results" / "spec"
+    for folder, log, text in runs:
+        (spec / folder).mkdir(parents=True)
+        (spec / folder / log).write_text(text, encoding="utf-8")
+    with open(agreement_case("values.csv"), encoding="utf-8", newline="") as source:
+        (spec / "values.csv").write_text(source.read(), encoding="utf-8", newline="")
+    return str(tmp_path / "results")
+
+
+def test_logs_are_read_for_a_figure_that_no_row_holds(tmp_path, setup):
+    with open(agreement_case("ac_tt_run.txt"), encoding="utf-8") as source:
+        log = source.read()
+    results = make_runs(tmp_path, [
+        ("ac/tt", "run.log", log),
+        ("ac/ss_temp_85", "run.log", "ugf_mhz = 1.9e+01\n"),
+        ("ac/tt_sample_1", "run.log", "ugf_mhz = 9.9e+01\n"),
+        ("loop/tt", "command.log", "pm_deg = 10\n"),
+    ])
+    measured = sheets.read_measured(results, setup, ["ac.ugf_mhz", "loop.pm_deg", "rate.qref_fc"])
+    logged = [(m.figure, m.where, m.value, m.netlist) for m in measured[25:]]
+    assert logged == [
+        ("ac.ugf_mhz", "ss temp=85", pytest.approx(1.9e7, rel=1e-12, abs=0), ""),
+        ("ac.ugf_mhz", "tt", pytest.approx(2.285557e7, rel=1e-12, abs=0), ""),
+    ]
+    assert measured[-1].source.endswith(os.path.join("spec", "ac", "tt", "run.log") + " line 15")
+
+
+def test_run_folder_without_its_log_is_refused(tmp_path, setup):
+    results = make_runs(tmp_path, [("ac/tt", "command.log", "ugf_mhz = 22\n")])
+    with pytest.raises(SheetError, match=r"run\.log: can't be read"):
+        sheets.read_measured(results, setup, ["ac.ugf_mhz"])
+
+
+def test_measured_csv(tmp_path, setup):
+    measured = sheets.read_values(agreement_case("values.csv"), setup)[:1]
+    sheets.write_measured(str(tmp_path), measured, "values.csv", "# page\n")
+    lines = (tmp_path / "measured.csv").read_text(encoding="utf-8").splitlines()
+    assert lines[0] == "# written by aalvane.checks.agreement from values.csv, do not edit"
+    assert lines[1] == "figure,where,value_si,si_unit,value,unit,netlist,source"
+    assert lines[2].startswith("leak.sum_leak_fa,tt,1.00765e-15,A,1.00765,fA,layout,")
+    assert (tmp_path / "measured.md").read_text(encoding="utf-8") == "# page\n"
+
+
+def test_read_sheet_keeps_the_reasons():
+    predictions, not_predicted = sheets.read_sheet(case("good.csv"))
+    assert len(predictions) == 3
+    assert not_predicted == [("padleak.leak_fa", "the neighbour block is not sized yet")]

@@ -64,6 +64,25 @@ def test_offset_prediction_against_hand_calculation(beam):
     assert hand < value < 2 * hand
 
 
+def test_gain_at_the_table_columns_and_between(beam):
+    # at a column the ratio is the table's own; between them it lies between, and outside it holds
+    device, length, _, _, vsb = sizing.ROLES["cascode_n"]
+    width = next(d["w"] for d in beam.devices["ota"]["devices"] if d["name"] == "MN4")
+    branch = sizing.SINK_UNITS * sizing.IBIAS - sizing.TAIL_UNITS * sizing.IBIAS / 2
+    table = []
+    for column in sizing.devicetable.DRAINS:
+        gm_id = sizing.devicetable.gm_id_at(device, "tt", length, column, branch / width, vsb)
+        table.append(sizing.devicetable.lookup(device, "tt", length, column, gm_id, vsb).gm_gds)
+    low, high = sizing.devicetable.DRAINS
+    assert sizing.gain_at("cascode_n", branch, width, low) == pytest.approx(table[0], rel=1e-12)
+    assert sizing.gain_at("cascode_n", branch, width, high) == pytest.approx(table[1], rel=1e-12)
+    middle = sizing.gain_at("cascode_n", branch, width, (low + high) / 2)
+    assert middle == pytest.approx((table[0] + table[1]) / 2, rel=1e-12)
+    assert sizing.gain_at("cascode_n", branch, width, high + 1) == pytest.approx(table[1], rel=1e-12)
+    # the saturated cascode's ro grows with Vds
+    assert table[1] > table[0]
+
+
 def test_mirrors_keep_whole_ratios(beam):
     ota = {d["name"]: d for d in beam.devices["ota"]["devices"]}
     for big, unit, ratio in (("MN1", "MNB1", 4), ("MP0", "MPB1", 4), ("MNB2", "MNB1", 1)):

@@ -1,0 +1,1 @@
+"""Checks of the built variants against their sign-off runs."""

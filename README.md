@@ -18,7 +18,7 @@ in signoff/pending, which CI prints.
 ## Commands
 
     make          # device tables, then the sizing, netlists, benches and GDS of both variants, under build/
-    make check    # unit tests, then `signoff run` of both variants on what make built
+    make check    # unit tests, `signoff run` of both variants on what make built, then the agreement checks
 
 Both set up what they need on a fresh machine: make creates a Python environment in .venv and
 installs the package into it. `.ci/run` installs the system packages that it uses, checks that
@@ -58,6 +58,15 @@ Sign-off is `signoff run signoff/frontend.toml -D variant=beam_loss`, and the sa
 pending list, and CI accepts it while the project is being built up. SIGNOFF FAIL and
 SIGNOFF ERROR fail CI.
 
+After each sign-off, `python -m aalvane.checks.agreement VARIANT` reads signoff's
+spec/values.csv (and, for a figure that no row holds, the runs' logs), converts each figure
+from its name's unit suffix, and sets it beside the prediction in build/VARIANT/measured.md.
+A predicted figure with no simulated twin, or one more than 20 % of the measured value away
+from it, fails the check unless signoff/pending lists it as
+`aalvane:miss:agreement_VARIANT_FIGURE`; a figure in dB is compared as the gain that it stands
+for. Its last line is AGREEMENT PASS, OPEN (listed misses only), FAIL or ERROR, and make check
+fails on the last two.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -65,7 +74,8 @@ SIGNOFF ERROR fail CI.
 | requests/ | the range requests of the two variants |
 | aalvane/request.py | reads and checks a range request |
 | aalvane/sizing.py | sizes the block and writes build/VARIANT/devices.json, prediction.csv, prediction.md, sizes.md and benches/ |
-| aalvane/sheets.py | the prediction sheet and the unit of each figure from its name |
+| aalvane/sheets.py | the prediction sheet, the measured sheet from signoff's results, and the unit of each figure from its name |
+| aalvane/checks/agreement.py | holds every predicted figure to its simulated twin within 20 %, and writes build/VARIANT/measured.csv and measured.md |
 | aalvane/laws.py | the equation engine: the papers' laws and the plan's sizing rules, each solvable for any symbol |
 | aalvane/spice.py | runs ngspice for the tool's own sweeps, one folder and one thread per run |
 | aalvane/tswitch.py | the T-switch sweep and its leakage-versus-Ron fit |
