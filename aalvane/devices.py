@@ -203,10 +203,7 @@ def flatten(data, cell, prefix="", nets=None):
 
 def read_source(path):
     """Reads a YAML or JSON device list and returns it checked, in SI units."""
-    try:
-        text = read_text(path, DeviceListError)
-    except DeviceListError as error:
-        raise DeviceListError(f"{path}: {error}") from None
+    text = read_text(path, DeviceListError)
     try:
         data = json.loads(text) if path.endswith(".json") else yaml.safe_load(text)
     except (json.JSONDecodeError, yaml.YAMLError) as error:

@@ -5,14 +5,14 @@ import tempfile
 
 
 def read_text(path, error):
-    """The whole of a UTF-8 text file, or the given error class with what went wrong."""
+    """The whole of a UTF-8 text file, or the given error class naming the file and what went wrong."""
     try:
         with open(path, encoding="utf-8", newline="") as handle:
             return handle.read()
     except OSError as failure:
-        raise error(f"can't be read ({failure.strerror})") from None
+        raise error(f"{path}: can't be read ({failure.strerror})") from None
     except UnicodeDecodeError:
-        raise error("garbled, not UTF-8 text") from None
+        raise error(f"{path}: garbled, not UTF-8 text") from None
 
 
 def write_text(path, text):

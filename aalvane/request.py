@@ -116,8 +116,7 @@ def figure(field, raw):
     raise RequestError(f"{said(field, raw)} {problem}")
 
 
-def load(path):
-    text = read_text(path, RequestError)
+def load(text):
     try:
         data = yaml.load(text, Loader=Loader)
     except yaml.MarkedYAMLError as error:
@@ -184,8 +183,9 @@ def check(data):
 def read_request(path):
     """Reads a range request file and returns it checked, in SI units."""
     path = os.fspath(path)
+    text = read_text(path, RequestError)
     try:
-        return check(load(path))
+        return check(load(text))
     except RequestError as error:
         raise RequestError(f"{path}: {error}") from None
 

@@ -272,10 +272,7 @@ def read_row(fields, where):
 
 def read_sheet(path):
     """The predictions, and the figures not predicted as (figure, reason)."""
-    try:
-        text = read_text(path, SheetError)
-    except SheetError as error:
-        raise SheetError(f"{path}: {error}") from None
+    text = read_text(path, SheetError)
 
     reader = csv.reader(io.StringIO(text, newline=""), strict=True)
     predictions, not_predicted = [], []
@@ -339,10 +336,7 @@ def expand(value, names):
 
 
 def read_toml(path):
-    try:
-        text = read_text(path, SheetError)
-    except SheetError as error:
-        raise SheetError(f"{path}: {error}") from None
+    text = read_text(path, SheetError)
     try:
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -404,10 +398,7 @@ def signoff_unit(figure):
 
 def read_values(path, setup):
     """Every line of signoff's spec/values.csv as a Measurement, its row named by its figure."""
-    try:
-        text = read_text(path, SheetError)
-    except SheetError as error:
-        raise SheetError(f"{path}: {error}") from None
+    text = read_text(path, SheetError)
 
     reader = csv.reader(io.StringIO(text, newline=""), strict=True)
     measurements = []
@@ -461,10 +452,7 @@ def log_values(path, figure):
     """[(value in SI, source)] of the lines 'name = number' for this figure; the rest of the log is ngspice's own."""
     name = figure.split(".", 1)[1]
     line_of = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S*)", re.IGNORECASE)
-    try:
-        text = read_text(path, SheetError)
-    except SheetError as error:
-        raise SheetError(f"{path}: {error}") from None
+    text = read_text(path, SheetError)
     found = []
     for number, line in enumerate(text.splitlines(), 1):
         if match := line_of.match(line):

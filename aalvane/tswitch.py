@@ -210,10 +210,7 @@ class FitError(ValueError):
 
 
 def read_fit(path):
-    try:
-        text = read_text(path, FitError)
-    except FitError as error:
-        raise FitError(f"{path}: {error}") from None
+    text = read_text(path, FitError)
     if not text.startswith(HEADER):
         raise FitError(f"{path}: not a fit file written by aalvane.tswitch")
     try:

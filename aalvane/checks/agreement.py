@@ -132,10 +132,7 @@ def miss_key(variant, figure):
 
 def read_pending(path, variant):
     """{key: reason} of the agreement rows of this variant in signoff/pending."""
-    try:
-        text = read_text(path, AgreementError)
-    except AgreementError as error:
-        raise AgreementError(f"{path}: {error}") from None
+    text = read_text(path, AgreementError)
     listed = {}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split(None, 1)
