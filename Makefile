@@ -8,7 +8,7 @@ VARIANTS := beam_loss area_monitor
 VARIANT ?= beam_loss
 CELLS := ota tswitch integrator
 TABLES := tswitch_fit.yaml hv_devices.csv
-SIZING := $(addprefix aalvane/,sizing.py request.py laws.py sheets.py devices.py devicetable.py tswitch.py files.py) \
+SIZING := $(addprefix aalvane/,sizing.py request.py laws.py rate.py sheets.py devices.py devicetable.py tswitch.py files.py) \
 	$(addprefix tables/,$(TABLES)) $(wildcard benches/*.sp)
 
 VENV := .venv
@@ -68,7 +68,8 @@ $(foreach c,$(CELLS),build/%/gds/$(c).gds) &: build/%/devices.json aalvane/devic
 # tests and sign-off
 check: test signoff agreement
 
-test: | $(VENV)/done
+# some tests simulate the extracted block, so they need every view built first
+test: all | $(VENV)/done
 	$(PYTHON) -m pytest -q
 
 # only SIGNOFF PASS or OPEN may pass; the pipe hides the exit code, so the last line is read

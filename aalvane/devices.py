@@ -37,6 +37,10 @@ SUFFIXES = {
 NUMBER = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?\s*$", re.IGNORECASE)
 NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
+# the kit's cmim_core at cap_typ: area and perimeter capacitance
+CAP_AREA = 1.5e-3
+CAP_PERIMETER = 40e-12
+
 
 class DeviceListError(ValueError):
     pass
@@ -55,6 +59,11 @@ def si_value(text, where):
     if not math.isfinite(value):
         raise DeviceListError(f"{where}: not a finite number: {text!r}")
     return float(f"{value:.12g}")
+
+
+def cmim_capacitance(width, length):
+    """CJ·w·l + CJSW·2(w + l) of one cap_cmim unit at cap_typ."""
+    return CAP_AREA * width * length + CAP_PERIMETER * 2 * (width + length)
 
 
 def whole(value, where):

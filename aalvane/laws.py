@@ -44,6 +44,7 @@ SYMBOLS = {
     "t1": ("s", "any"),
     "t2": ("s", "any"),
     "Qref": ("C", "positive"),
+    "Q": ("C", "positive"),
     "Cref": ("F", "positive"),
     "Vref": ("V", "positive"),
     "Vos": ("V", "any"),
@@ -367,6 +368,12 @@ SUMMING_ERROR = Law(
     "summing-node error", f"{PLAN}, summing-node error while ramping",
     "e = I*(1 + CL/Cf)/gm1")
 
+# IN sits e below VCM + Vos when the dump ends, so the charge per event grows with the current.
+EVENT_CHARGE = Law(
+    "charge per event", f"{PAPER}, Section V.D, eq. 11, with the ramp error of the summing node",
+    "Q = Cref*(Vref - Vos + e)",
+    [Limit("Vref + e", ">", "Vos", "V")])
+
 GM1_RULE = Law(
     "gm1 rule", f"{PLAN}, gm1 from the nonlinearity budget",
     "gm1 = Ilin*(1 + CL/Cf)/(budget*Vref)")
@@ -391,7 +398,7 @@ LAWS = (
     RESET_COUNTING, RESET_CORRECTED, RESET_DURATION, DIRECT_SLOPE, CHARGE_BALANCE,
     REFERENCE_CHARGE, CHARGE_BALANCE_OFFSET, HYSTERESIS_UPPER, HYSTERESIS_LOWER,
     THRESHOLD_DIFFERENCE, LEAST_CURRENT, LEAST_CURRENT_APPROX, OVERSHOOT, CEILING_CURRENT,
-    QREF_RULE, SUMMING_ERROR, GM1_RULE, LOOP_TIME_CONSTANT, DUMP_STEP, THRESHOLD, OFFSET_SIGMA,
+    QREF_RULE, SUMMING_ERROR, EVENT_CHARGE, GM1_RULE, LOOP_TIME_CONSTANT, DUMP_STEP, THRESHOLD, OFFSET_SIGMA,
 )
 
 
@@ -438,6 +445,18 @@ def recharge(Ron, Cref, event_time, ceiling):
         raise LawError(f"{where}: {RECHARGE_TAUS}·Ron·Cref = {show(settle, 's')} does not fit the idle time "
                        f"1/ceiling − event_time = {show(idle, 's')} at ceiling = {show(ceiling, 'Hz')}")
     return settle, idle
+
+
+def event_charge(I, Cref, Vref, Vos, CL, Cf, gm1):
+    """The charge that one event moves into IN while OUT ramps at I/Cf."""
+    e = SUMMING_ERROR(I=I, CL=CL, Cf=Cf, gm1=gm1)
+    return EVENT_CHARGE(Cref=Cref, Vref=Vref, Vos=Vos, e=e)
+
+
+def count_rate(I, Cref, Vref, Vos, CL, Cf, gm1, ceiling):
+    """I over the charge per event, held at the ceiling where the current asks for more."""
+    ceiling = number("ceiling", ceiling, "positive", "count rate")
+    return np.minimum(I / event_charge(I, Cref, Vref, Vos, CL, Cf, gm1), ceiling)
 
 
 LineFit = collections.namedtuple("LineFit", "worst_pct intercept slope deviation_pct")

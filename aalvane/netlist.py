@@ -5,8 +5,42 @@ import os
 import sys
 import tempfile
 
-from aalvane.devices import DeviceListError, flatten, read_source
+from aalvane.devices import DeviceListError, cmim_capacitance, flatten, read_source, si_value
 
+
+# reading an extracted netlist
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.strip())
+    return lines
+
+
+def capacitance_between(text, first, second):
+    """(cap_cmim units at cap_typ, wiring capacitors, number of units) between two nets of a flat netlist."""
+    pair = {first.lower(), second.lower()}
+    mim = wiring = 0.0
+    units = 0
+    for line in logical_lines(text):
+        words = line.split()
+        if len(words) < 4 or {words[1].lower(), words[2].lower()} != pair:
+            continue
+        if words[0][0] in "xX" and words[3].lower() == "cap_cmim":
+            size = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
+            if "l" not in size or "w" not in size:
+                raise DeviceListError(f"'{line}': a cap_cmim without w and l")
+            mim += cmim_capacitance(si_value(size["w"], line), si_value(size["l"], line))
+            units += 1
+        elif words[0][0] in "cC":
+            wiring += si_value(words[3], line)
+    return mim, wiring, units
+
+
+# writing
 
 def number(value):
     return f"{value:.6g}"

@@ -13,8 +13,8 @@ import numpy as np
 import sympy
 from scipy.optimize import brentq
 
-from aalvane import devicetable, laws, sheets, tswitch
-from aalvane.devices import check, write_json
+from aalvane import devicetable, laws, rate, sheets, tswitch
+from aalvane.devices import check, cmim_capacitance, write_json
 from aalvane.files import write_text
 from aalvane.request import RequestError, read_request
 
@@ -36,14 +36,18 @@ TD = 50e-9
 STEP_TIME = 5e-9
 EVENT_SHARE = 0.8
 
+# The bench's comparator: a divider from its output sets the hysteresis, at most a fifth of the
+# settled step Qref/Cf, so a settled event always takes OUT back below the lower threshold.
+DIVIDER_R1 = 100e3
+RESISTOR_GRID = 10.0
+HYSTERESIS_SHARE = 0.2
+
 # output swing per event and comparator overshoot at 1 uA
 SWING_PER_EVENT = 0.5
 OVERSHOOT_LIMIT = 0.1
 
-# cap_cmim unit, and the kit's area and perimeter capacitance (cornerCAP.lib, cmim_core)
+# cap_cmim unit
 UNIT_SIDE = 8.11e-6
-CAP_AREA = 1.5e-3
-CAP_PERIMETER = 40e-12
 
 # gate capacitance of the HV devices: toxo and lov of the kit's PSP parameters
 COX = 3.9 * 8.854e-12 / 7.4256e-9
@@ -89,8 +93,8 @@ GAIN_LIMIT_DB = 70.0
 SUPPLY_LIMIT = 200e-6
 OFFSET_LIMIT = 2e-3
 
-RATE_CURRENTS = (10e-9, 30e-9, 100e-9, 300e-9, 1e-6)
-STRETCH_CURRENT = 2.6e-6
+RATE_CURRENTS = rate.CURRENTS
+STRETCH_CURRENT = rate.STRETCH_CURRENT
 
 PLACEHOLDER = re.compile(r"@([a-z][a-z0-9_]*)@")
 
@@ -127,7 +131,7 @@ class Sizing:
 def printed(form):
     """An equation of our own as sympy prints it."""
     left, right = form.split("=")
-    return f"{left.strip()} = {sympy.sstr(sympy.sympify(right))}"
+    return f"{left.strip()} = {sympy.sstr(sympy.sympify(right, locals=laws.LOCALS))}"
 
 
 # sizes on the kit's grid
@@ -149,7 +153,7 @@ def mos(name, kind, terminals, width, length, fingers, group):
 
 
 def unit_capacitance():
-    return CAP_AREA * UNIT_SIDE ** 2 + CAP_PERIMETER * 4 * UNIT_SIDE
+    return cmim_capacitance(UNIT_SIDE, UNIT_SIDE)
 
 
 # capacitors and thresholds
@@ -183,6 +187,26 @@ def size_capacitors(sizing, fit_gm1):
     sizing.note("vth", laws.THRESHOLD.solve("Vth", Vcm=VCM, Qref=qref, Cf=cf, Td=TD), "V",
                 "Vth = Vcm + Qref/Cf + Ilin·Td/Cf + margin")
     return units, cf_units
+
+
+def size_comparator(sizing):
+    """The divider and reference of the bench's hysteretic comparator, whose upper threshold is VTH."""
+    qref, cf, vth = sizing.value("qref"), sizing.value("cf"), sizing.value("vth")
+    step = qref / cf
+    widest = HYSTERESIS_SHARE * step
+    r2 = math.floor(DIVIDER_R1 * widest / (VDD - widest) / RESISTOR_GRID + 1e-9) * RESISTOR_GRID
+    if r2 <= 0:
+        raise SizingError(f"comparator: a hysteresis of at most {widest * 1e3:.3g} mV needs R2 under "
+                          f"{RESISTOR_GRID:g} Ω beside R1 = {DIVIDER_R1 / 1e3:g} kΩ")
+    sizing.note("r1", DIVIDER_R1, "Ω", "comparator divider, from the output to the reference input")
+    sizing.note("r2", r2, "Ω", f"the largest on a {RESISTOR_GRID:g} Ω grid with UTP − LTP ≤ "
+                f"{HYSTERESIS_SHARE:g}·Qref/Cf = {widest * 1e3:.3f} mV")
+    reference = sizing.note("vref_cmp", laws.HYSTERESIS_UPPER.solve("Vth", UTP=vth, Vsatp=VDD, R1=DIVIDER_R1, R2=r2),
+                            "V", "the comparator's reference, from UTP = Vth + (Vsatp − Vth)·R2/(R1 + R2) with UTP = VTH")
+    sizing.note("utp", vth, "V", "upper threshold point, VTH")
+    ltp = sizing.note("ltp", laws.HYSTERESIS_LOWER(Vth=reference, Vsatn=0.0, R1=DIVIDER_R1, R2=r2), "V",
+                      "LTP = Vth + (Vsatn − Vth)·R2/(R1 + R2), Vsatn = 0")
+    sizing.note("hysteresis", vth - ltp, "V", "UTP − LTP")
 
 
 # OTA
@@ -481,26 +505,42 @@ def predict_block(sizing, leak_27, fit, length, gm1):
     ron = sizing.value("switch_ron")
     leak_85 = tswitch.predict_leakage(fit, SWITCH_DEVICE, "inner", 85, ron, length)
 
-    # the bench's rates with the summing-node error, through the bench's own fit
-    def rates(currents):
-        currents = np.array(currents)
-        error = laws.SUMMING_ERROR.solve("e", I=currents, CL=CL, Cf=cf, gm1=gm1)
-        return currents / (qref * (1 - np.asarray(error, dtype=float) / VREF))
+    # Count rates of the unloaded bench. The OTA's systematic offset is not in the laws, so Vos = 0.
+    request = sizing.request
+    cref = sizing.value("cref")
+    ceiling = request.count_rate_ceiling
 
-    linearity = laws.line_fit(RATE_CURRENTS, rates(RATE_CURRENTS))[0]
-    stretch = laws.line_fit(RATE_CURRENTS + (STRETCH_CURRENT,), rates(RATE_CURRENTS + (STRETCH_CURRENT,)))[0]
+    def rates(currents):
+        return laws.count_rate(np.array(currents), cref, VREF, 0.0, CL, cf, gm1, ceiling)
+
+    linearity = laws.line_fit(RATE_CURRENTS, rates(RATE_CURRENTS)).worst_pct
+    stretch = laws.line_fit(RATE_CURRENTS + (STRETCH_CURRENT,), rates(RATE_CURRENTS + (STRETCH_CURRENT,))).worst_pct
+    noload = laws.event_charge(RATE_CURRENTS[-1], cref, VREF, 0.0, CL, cf, gm1)
+    first = cf * (sizing.value("vth") - VCM) / RATE_CURRENTS[0] + sizing.value("tau_load")
+    rate_law = printed("rate = I/(Cref*(Vref - Vos + e))")
+    unmodelled = ("counts neither the charge that the tie and dump switches release nor the wiring "
+                  "capacitance between TOP and BOTTOM, because the tool has no layout or channel-charge model")
     sizing.predictions += [
         sheets.Prediction("leak.sum_leak_fa", printed("I_leak = 2*I_inner(Ron, L)"), 2 * leak_27, "greatest of tt ss ff sf fs",
                           "inner devices of the reset and dump T-switches, from the fit"),
         sheets.Prediction("leak.sum_leak_fa", printed("I_leak = 2*I_inner(Ron, L)"), 2 * leak_85, "greatest of tt ss ff sf fs at temp=85",
                           "the stretch row"),
-        sheets.Prediction("rate.qref_fc", laws.REFERENCE_CHARGE.text(), qref, "tt"),
-        sheets.Prediction("rate.linearity_pct", printed("rate = I/(Qref*(1 - e/Vref))"),
-                          linearity, "tt", "relative-weighted line, 10 nA to 1 uA"),
-        sheets.Prediction("rate.linearity_2u6_pct", printed("rate = I/(Qref*(1 - e/Vref))"),
-                          stretch, "tt", "relative-weighted line, 10 nA to 2.6 uA, the stretch row"),
+        sheets.Prediction("rate.qref_fc", printed("Qref = Cref*(Vref - Vos)"), qref, "tt",
+                          f"1/slope of the loaded sweep's line, Vos = 0; {unmodelled}"),
+        sheets.Prediction("rate.qref_noload_fc", laws.EVENT_CHARGE.text(), noload, "tt",
+                          f"I/rate at 1 uA without the load, Vos = 0; {unmodelled}"),
+        sheets.Prediction("rate.linearity_pct", rate_law, linearity, "tt",
+                          "relative-weighted line, 10 nA to 1 uA, unloaded rates"),
+        sheets.Prediction("rate.linearity_2u6_pct", rate_law, stretch, "tt",
+                          "relative-weighted line, 10 nA to 2.6 uA, the rate held at the ceiling above it"),
+        sheets.Prediction("rate.first_event_us", printed("t_first = Cf*(Vth - Vcm)/I + tau_load"), first, "tt",
+                          "from the join to the first event at 10 nA with the load"),
+        sheets.Prediction("rate.least_spacing_ns", printed("t_least = 1/f_ceil"), 1 / ceiling, "tt",
+                          "least time between two event starts over every run"),
     ]
     sizing.not_predicted += [
+        ("rate.linearity_load_pct", "the ripple on IN at the end of the dump sets the loaded sweep, and no law "
+                                    "of the tool holds it within 20 %"),
         ("loop.pm_deg", "the device tables hold no capacitances, so the non-dominant poles are not predicted"),
         ("leak.clamp_vds_mv", "the tie holds the middle node at VCM, so the predicted Vds is the offset of the "
                               "leakage bench's forced IN, zero in the laws"),
@@ -515,6 +555,7 @@ def size(request, fit=None):
     sizing = Sizing(request)
     tail = TAIL_UNITS * IBIAS
     cref_units, cf_units = size_capacitors(sizing, PAIR_GM_ID * tail / 2)
+    size_comparator(sizing)
     gm1 = size_ota(sizing)
     length, strong_w, strong_fingers, leak = size_switches(sizing, fit, gm1)
     size_integrator(sizing, cref_units, cf_units, length, strong_w, strong_fingers)
@@ -527,6 +568,16 @@ def size(request, fit=None):
         "vrefl": f"{VREFL:g}",
         "vrefh": f"{VREFH:g}",
         "ibias": f"{IBIAS:.6g}",
+        "utp": f"{sizing.value('utp'):.6g}",
+        "ltp": f"{sizing.value('ltp'):.6g}",
+        "td": f"{TD:.6g}",
+        "spacing": f"{1 / request.count_rate_ceiling:.6g}",
+        "step": f"{STEP_TIME:.6g}",
+        "t_dump": f"{sizing.value('t_dump'):.6g}",
+        "qref": f"{sizing.value('qref'):.6g}",
+        "cf": f"{sizing.value('cf'):.6g}",
+        "cin": f"{sizing.value('cin'):.6g}",
+        "tau_load": f"{sizing.value('tau_load'):.6g}",
     }
     return sizing
 

@@ -169,3 +169,40 @@ def run(decks, folder, jobs=None):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda deck: run_one(deck, folder), decks))
     return {result.name: result for result in results}
+
+
+# the extracted block and a start-up file, for the studies and tests that run a bench outside signoff
+
+def extract(variant, folder, root, cell="integrator"):
+    """signoff's extraction of a variant's cell into folder, away from build/extracted, which both variants share."""
+    gds = os.path.join(root, "build", variant, "gds", f"{cell}.gds")
+    if not os.path.exists(gds):
+        raise SpiceError(f"{os.path.relpath(gds, root)} is missing: run make first")
+    done = subprocess.run(
+        ["signoff", "extract", "signoff/frontend.toml", cell, "-D", f"variant={variant}", "-j", "1",
+         "--out", os.path.join(folder, "extract"), "--to", os.path.join(folder, "extracted")],
+        cwd=root, env=dict(os.environ, PDK=KIT), stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    path = os.path.join(folder, "extracted", f"{cell}.spice")
+    if done.returncode != 0 or not os.path.exists(path):
+        raise SpiceError(f"signoff extract failed for {variant}:\n{done.stdout[-2000:]}")
+    return path
+
+
+def start_up(folder, corner="tt", temp=27.0):
+    """A models header at a process corner and a .spiceinit that loads the OSDI models; returns the header's path."""
+    if corner not in PROCESS_CORNERS:
+        raise SpiceError(f"unknown process corner {corner!r}")
+    models = kit_models()
+    os.makedirs(folder, exist_ok=True)
+    header = os.path.join(folder, "header.spice")
+    with open(header, "w") as out:
+        out.write("\n".join([
+            f".lib {models}/models/cornerMOShv.lib mos_{corner}",
+            f".lib {models}/models/cornerMOSlv.lib mos_{corner}",
+            f".lib {models}/models/cornerRES.lib res_typ",
+            f".lib {models}/models/cornerCAP.lib cap_typ",
+            f".temp {temp:g}", ".param vdd=3.3", ""]))
+    with open(os.path.join(folder, ".spiceinit"), "w") as out:
+        out.write("\n".join(["set num_threads=1"] + [f"osdi {models}/osdi/{name}" for name in OSDI]) + "\n")
+    return header
+

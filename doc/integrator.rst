@@ -180,6 +180,9 @@ least width on the 10 nm grid that meets Ron (1 µm at the least).
    * - recharge 7·Ron·Cref and the idle time
      - 4.4 ns in 20 ns
      - 53 ns in 317 ns
+   * - bench comparator: R2 beside R1 = 100 kΩ, UTP and LTP
+     - 290 Ω, 1.2860 V and 1.2765 V (9.54 mV)
+     - 1500 Ω, 1.4811 V and 1.4323 V (48.77 mV)
 
 The OTA is the same in both variants, because gm1 depends only on Cf and the 2 pF load on OUT.
 build/VARIANT/sizes.md lists every sized quantity with its rule, and build/VARIANT/devices.json
@@ -273,9 +276,8 @@ over the swing (doc/tswitch.rst gives the deck and the figures per corner). In t
      - 8.2e-9 mV (ss)
      - 6.7e-9 mV (ss)
 
-Both rows hold at the five process corners. The count-rate and calibration figures are
-predicted in build/VARIANT/prediction.md, but their benches are not written yet, so nothing
-measures them.
+Both rows hold at the five process corners. The calibration figure is predicted in
+build/VARIANT/prediction.md, but its bench is not written yet, so nothing measures it.
 
 Stability
 ---------

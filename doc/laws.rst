@@ -101,6 +101,11 @@ paper prints no number for a case, the case is our own, and the nominal value of
      - own sizing rule
      - e = I·(1 + CL/Cf)/gm1
      - Ours 5 mV at 1 µA with CL = 2 pF, Cf = 4 pF and gm1 = 300 µS, so 0.5 % of Vref.
+   * - ``EVENT_CHARGE``, ``event_charge``, ``count_rate``
+     - Section V.D, eq. 11, with the ramp error
+     - Q = Cref·(Vref − Vos + e), rate = I/Q held at the ceiling
+     - 1 pF, Vos = 1 mV and e = 5 mV at 1 µA give 1.004 pC. IN sits e below VCM + Vos while
+       OUT ramps up, so the charge per event grows with the current.
    * - ``GM1_RULE``
      - own sizing rule
      - gm1 = Ilin·(1 + CL/Cf)/(budget·Vref)

@@ -280,6 +280,18 @@ def test_relative_line_fit_against_the_unweighted_fit():
     assert laws.line_fit(CURRENTS, first_order).worst_pct == pytest.approx(0.28, abs=0.005)
 
 
+def test_charge_per_event_grows_with_the_current():
+    # e = 1 µA·(1 + 2 pF/4 pF)/300 µS = 5 mV, so 1 pF moves 1 V + 5 mV − Vos at 1 µA
+    circuit = dict(Cref=1e-12, Vref=1.0, Vos=1e-3, CL=2e-12, Cf=4e-12, gm1=300e-6)
+    assert laws.event_charge(1e-6, **circuit) == pytest.approx(1e-12 * (1.0 + 5e-3 - 1e-3), rel=1e-12)
+    assert laws.event_charge(1e-6, **circuit) > laws.event_charge(100e-9, **circuit)
+
+    # the rate is I/Q up to the ceiling and held there above it
+    rates = laws.count_rate(np.array([1e-6, 2.6e-6]), ceiling=2e6, **circuit)
+    assert rates[0] == pytest.approx(1e-6 / laws.event_charge(1e-6, **circuit), rel=1e-12)
+    assert rates[1] == 2e6
+
+
 def test_a_straight_line_reads_zero():
     rates = [2e3 + 1e12 * i for i in CURRENTS]
     assert laws.line_fit(CURRENTS, rates).worst_pct == pytest.approx(0, abs=1e-9)
@@ -331,6 +343,7 @@ SAMPLES = {
     "CEILING_CURRENT": dict(Vref=1.0, Ron1=600.0, Ron2=800.0),
     "QREF_RULE": dict(Ileast=1e-12, T=1.0, ceiling=2e6),
     "SUMMING_ERROR": dict(I=1e-6, CL=2e-12, Cf=4e-12, gm1=300e-6),
+    "EVENT_CHARGE": dict(Cref=1e-12, Vref=1.0, Vos=1e-3, e=5e-3),
     "GM1_RULE": dict(CL=2e-12, Cf=4e-12, Vref=1.0),
     "LOOP_TIME_CONSTANT": dict(CL=2e-12, Cf=4e-12, Cin=0.47e-12, gm1=300e-6),
     "DUMP_STEP": dict(Qref=1e-12, CL=2e-12, Cf=4e-12, Islew=40e-6, tau0=9e-9, Ron=1.3e3, Cref=1e-12),

@@ -1,0 +1,241 @@
+"""Count rate of the integrator from 10 nA to 1 uA, with and without the input load, and on to 2.6 uA."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+
+from aalvane import rate
+from aalvane.spice import FAILURE
+
+# reset falls, then the detector joins
+RESET_FALL = 100e-9
+JOIN = 300e-9
+
+# ngspice's step is capped at tstep, so tstep is a twentieth of the ramp between two events
+RAMP_STEPS = 20
+
+# With the load every burst held two events or more at both variants' 10 nA, so a burst is
+# planned as two, and the loaded window gets two bursts beyond 20·tau_load to end on.
+BURST_EVENTS = 2
+SPARE_EVENTS = 1
+
+# a run that proves too short for its window is run again, this many times, each half as long again
+RETRIES = 2
+LONGER = 1.5
+
+# The train held at the ceiling at 2.6 uA, counted in spacings from the switch. A switch that
+# lands in a gap starts the held train some spacings late, and the held tail must then outgrow
+# twice the longest burst (six or seven events at 1 uA).
+HOLD_SPACINGS = 24
+
+# beyond aalvane.spice's patterns, lines that mean a deck was not read as written
+NOT_READ = re.compile(r"no such command|is not a valid .* line, ignored|^\s*undefined parameter|unable to open", re.IGNORECASE)
+PARAMETER = re.compile(r"^\.param\s+(.*)$", re.IGNORECASE)
+MINUTES = 30
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def parameters(template):
+    """The numbers of the filled template's .param lines."""
+    found = {}
+    for line in template.splitlines():
+        match = PARAMETER.match(line.strip())
+        if not match:
+            continue
+        for word in match[1].split():
+            name, _, value = word.partition("=")
+            try:
+                found[name.lower()] = float(value)
+            except ValueError:
+                raise BenchError(f"the template's parameter '{word}' is not a number") from None
+    needed = ("utp", "ltp", "td", "spacing", "step", "t_dump", "qref", "cf", "cin", "tau_load", "input_load", "vcm")
+    if missing := [name for name in needed if name not in found]:
+        raise BenchError(f"the template sets no {', '.join(missing)}")
+    return found
+
+
+# runs
+
+def plan(values, current, loaded, stretch=None, longer=1, finer=1):
+    """(tstep, tstop, tswitch) of one transient, long enough for its window by count of events.
+
+    longer stretches what follows the first crossing, and finer divides tstep.
+    """
+    period = values["qref"] / current
+    first = values["cf"] * (values["utp"] - values["vcm"]) / current
+    if loaded:
+        first += values["tau_load"]
+        bursts = (rate.BURSTS + 2) * BURST_EVENTS * period
+        needed = max(rate.TAUS * values["tau_load"] + 2 * BURST_EVENTS * period, bursts)
+    else:
+        needed = (rate.INTERVALS + 2 + SPARE_EVENTS) * period
+    tswitch = JOIN + first + longer * needed
+    tstep = period / (RAMP_STEPS * finer)
+    if stretch is None:
+        return tstep, tswitch, tswitch
+    return tstep, tswitch + HOLD_SPACINGS * values["spacing"], tswitch
+
+
+def deck(template, header, cells, current, loaded, tstep, tstop, tswitch, stretch):
+    title, _, body = template.partition("\n")
+    if not body.strip():
+        raise BenchError("the rate template has no circuit")
+    after = stretch if stretch is not None else current
+    lines = [
+        title, f'.include "{header}"', f'.include "{cells}"',
+        f".param iin={current:.6g} istep={after:.6g} tswitch={tswitch:.9g} trst={RESET_FALL:g} tjoin={JOIN:g} loaded={int(loaded)}",
+        body.rstrip(), "",
+        ".control",
+        f"tran {tstep:.6g} {tstop:.9g}",
+        "eprint start > events.txt",
+        "set wr_singlescale", "set wr_vecnames",
+        "wrdata wave.txt v(in) v(out)",
+        ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def check_log(text, where):
+    for number, line in enumerate(text.splitlines(), 1):
+        if FAILURE.search(line) or NOT_READ.search(line):
+            raise BenchError(f"ngspice failed, {where} line {number}: {line.strip()}")
+
+
+def simulate(name, text, folder):
+    """Runs one deck in its own folder and returns (events, waveform, CPU seconds)."""
+    place = os.path.join(folder, name)
+    os.makedirs(place, exist_ok=True)
+    for old in ("events.txt", "wave.txt", "run.log"):
+        if os.path.exists(os.path.join(place, old)):
+            os.remove(os.path.join(place, old))
+    with open(os.path.join(place, "deck.sp"), "w") as out:
+        out.write(text)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=place, env=environment, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=60 * MINUTES)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran longer than {MINUTES} minutes in {place}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+    log = os.path.join(place, "run.log")
+    with open(log, "w") as out:
+        out.write(done.stdout)
+    check_log(done.stdout, log)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}, see {log}")
+    return os.path.join(place, "events.txt"), os.path.join(place, "wave.txt"), cpu
+
+
+def tag(current):
+    return f"{round(current * 1e9)}na"
+
+
+def point(template, values, header, cells, folder, current, loaded, stretch=None, finer=1):
+    """One transient: the rate at current, the train, the rate after the switch to stretch and whether it held,
+    CPU seconds and the retries. A run too short for its window is run again longer, up to RETRIES times.
+    """
+    timing = dict(spacing=values["spacing"], level=values["utp"], delay=values["td"])
+    load = dict(tau_load=values["tau_load"], cf=values["cf"], cload=values["input_load"] + values["cin"])
+    name = f"{'load' if loaded else 'noload'}_{tag(current)}"
+    cpu = 0.0
+    for attempt in range(RETRIES + 1):
+        tstep, tstop, tswitch = plan(values, current, loaded, stretch, LONGER ** attempt, finer)
+        text = deck(template, header, cells, current, loaded, tstep, tstop, tswitch, stretch)
+        events, wave, seconds = simulate(name, text, folder)
+        cpu += seconds
+        starts = rate.read_events(events, "start")
+        time, v_in, v_out = rate.read_wave(wave)
+        whole = rate.Train(starts, time, v_in, v_out, name=name, **timing)
+
+        # the current's own window ends where the continuation begins
+        own = rate.Train(starts[starts < tswitch], time, v_in, v_out, name=name, **timing)
+        try:
+            value = rate.loaded_rate(own, current, **load) if loaded else rate.unloaded_rate(own)
+            after = None
+            if stretch is not None:
+                after = rate.segment_rate(whole, tswitch, current=stretch, loaded=loaded, **load)
+            return value, whole, after, cpu, attempt
+        except rate.TooShort:
+            if attempt == RETRIES:
+                raise
+
+
+def measure(template, header, cells, folder):
+    values = parameters(template)
+    sweeps = {False: [], True: []}
+    stretch = {}
+    trains, printed = [], []
+
+    for loaded in (False, True):
+        sweep = "load" if loaded else "noload"
+        for current in rate.CURRENTS:
+            extra = rate.STRETCH_CURRENT if current == rate.CURRENTS[-1] else None
+            value, whole, after, cpu, retries = point(template, values, header, cells, folder, current, loaded, extra)
+            sweeps[loaded].append(value)
+            trains.append(whole)
+            printed += [f"rate_{tag(current)}_{sweep}_khz = {value / 1e3:.9g}",
+                        f"events_{tag(current)}_{sweep} = {len(whole)}",
+                        f"retries_{tag(current)}_{sweep} = {retries}",
+                        f"cpu_{tag(current)}_{sweep}_s = {cpu:.2f}"]
+            if loaded and current == rate.CURRENTS[0]:
+                printed.append(f"first_event_us = {rate.first_event(whole, JOIN) * 1e6:.9g}")
+            if after is not None:
+                stretch[loaded] = after[0]
+                printed += [f"rate_{tag(extra)}_{sweep}_khz = {after[0] / 1e3:.9g}",
+                            f"held_{tag(extra)}_{sweep} = {int(after[1])}"]
+
+        fit = rate.fit(rate.CURRENTS, sweeps[loaded], sweep)
+        printed += [f"deviation_{tag(current)}_{sweep}_pct = {deviation:.6g}"
+                    for current, deviation in zip(rate.CURRENTS, fit.deviation_pct)]
+
+    figures = rate.figures(rate.CURRENTS, sweeps[False], sweeps[True], stretch[False], stretch[True], rate.STRETCH_CURRENT)
+    printed += [
+        f"linearity_load_pct = {figures['linearity_load_pct']:.6g}",
+        f"linearity_2u6_pct = {figures['linearity_2u6_pct']:.6g}",
+        f"qref_fc = {figures['qref'] * 1e15:.9g}",
+        f"qref_noload_fc = {figures['qref_noload'] * 1e15:.9g}",
+        f"least_spacing_ns = {rate.least_spacing(trains) * 1e9:.9g}",
+        f"linearity_pct = {figures['linearity_pct']:.6g}",
+    ]
+    return printed
+
+
+def environment_path(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"${name} is not set")
+    return value
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        raise BenchError("usage: rate.py FILLED_TEMPLATE (with $SIGNOFF_NETLIST, $SIGNOFF_HEADER and $SIGNOFF_DIR set)")
+    netlist, header, folder = (environment_path(name) for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"))
+    try:
+        with open(argv[0]) as handle:
+            template = handle.read()
+    except OSError as error:
+        raise BenchError(f"can't read {error.filename}") from None
+    if re.search(r"@[a-z][a-z0-9_]*@", template):
+        raise BenchError(f"{argv[0]} still holds template fields; give the filled copy")
+    for line in measure(template, os.path.abspath(header), os.path.abspath(netlist), folder):
+        print(line)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, rate.RateError) as error:
+        sys.exit(f"rate: {error}")

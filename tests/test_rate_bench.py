@@ -1,0 +1,130 @@
+"""The count-rate bench: its parameters, its plan, one fit for bench and prediction, and two figures by hand."""
+
+import importlib.util
+import os
+
+import numpy as np
+import pytest
+
+from aalvane import laws, netlist, rate, sizing, spice
+from aalvane.request import read_request
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+VARIANT = "beam_loss"
+
+# benches/rate.py runs as a script under signoff, so it is loaded from its file
+SPEC = importlib.util.spec_from_file_location("rate_bench", os.path.join(ROOT, "benches", "rate.py"))
+BENCH = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(BENCH)
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return sizing.size(read_request(os.path.join(ROOT, "requests", f"{VARIANT}.yaml")))
+
+
+@pytest.fixture(scope="module")
+def template(sized):
+    with open(os.path.join(ROOT, "benches", "rate.sp")) as handle:
+        return sizing.fill(handle.read(), sized.fields, "benches/rate.sp")
+
+
+# parameters and plan
+
+def test_parameters_of_the_filled_template(sized, template):
+    values = BENCH.parameters(template)
+    assert values["utp"] == pytest.approx(sized.value("vth"), rel=1e-5)
+    assert values["ltp"] == pytest.approx(sized.value("ltp"), rel=1e-5)
+    assert values["spacing"] == pytest.approx(1 / sized.request.count_rate_ceiling, rel=1e-6)
+    assert values["tau_load"] == pytest.approx(sized.value("tau_load"), rel=1e-5)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("tau_load=", "tau_lead=", "sets no tau_load"),
+    ("qref=", "qref=1p0p ", "not a number"),
+])
+def test_parameters_refuse_a_missing_or_garbled_value(template, old, new, words):
+    with pytest.raises(BENCH.BenchError, match=words):
+        BENCH.parameters(template.replace(old, new, 1))
+
+
+def test_plan_holds_the_windows_by_count(template):
+    values = BENCH.parameters(template)
+    for current in rate.CURRENTS:
+        period = values["qref"] / current
+        first = values["cf"] * (values["utp"] - values["vcm"]) / current
+
+        # unloaded: lead-in, three intervals and a spare after the first crossing
+        _, _, end = BENCH.plan(values, current, loaded=False)
+        assert end - BENCH.JOIN - first == pytest.approx((rate.INTERVALS + 3) * period, rel=1e-9)
+
+        # loaded: 20 tau_load and two bursts of two to end on, and five such bursts at least
+        tstep, _, end = BENCH.plan(values, current, loaded=True)
+        length = end - BENCH.JOIN - first - values["tau_load"]
+        assert length >= (rate.TAUS * values["tau_load"] + 4 * period) * (1 - 1e-12)
+        assert length >= (rate.BURSTS + 2) * 2 * period * (1 - 1e-12)
+        assert tstep == pytest.approx(period / BENCH.RAMP_STEPS, rel=1e-9)
+
+    # a retry stretches what follows the first crossing, finer divides tstep, and the hold follows the switch
+    once = BENCH.plan(values, 1e-6, True, rate.STRETCH_CURRENT)
+    again = BENCH.plan(values, 1e-6, True, rate.STRETCH_CURRENT, longer=BENCH.LONGER, finer=5)
+    assert again[2] - once[2] > (BENCH.LONGER - 1) * rate.TAUS * values["tau_load"]
+    assert again[0] == pytest.approx(once[0] / 5, rel=1e-9)
+    assert once[1] - once[2] == pytest.approx(BENCH.HOLD_SPACINGS * values["spacing"], rel=1e-9)
+
+
+# one fit for the bench and the prediction
+
+def test_bench_and_prediction_read_the_same_rates_alike(sized):
+    currents = np.array(rate.CURRENTS + (rate.STRETCH_CURRENT,))
+    model = laws.count_rate(currents, sized.value("cref"), sizing.VREF, 0.0, sizing.CL, sized.value("cf"),
+                            sized.value("gm_pair"), sized.request.count_rate_ceiling)
+    figures = rate.figures(rate.CURRENTS, model[:-1], model[:-1], model[-1], model[-1], rate.STRETCH_CURRENT)
+    predicted = {p.figure: p.value for p in sized.predictions if p.figure.startswith("rate.")}
+    assert figures["linearity_pct"] == predicted["rate.linearity_pct"]
+    assert figures["linearity_2u6_pct"] == predicted["rate.linearity_2u6_pct"]
+    assert figures["qref_noload"] == pytest.approx(predicted["rate.qref_noload_fc"], rel=1e-12)
+
+
+# two figures of the bench by hand, on the extracted block at tt
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory, monkeypatch_module):
+    folder = tmp_path_factory.mktemp("rate_bench")
+    cells = spice.extract(VARIANT, str(folder), ROOT)
+    header = spice.start_up(str(folder / "start"), "tt")
+    monkeypatch_module.setenv("SPICE_USERINIT_DIR", str(folder / "start"))
+    monkeypatch_module.setenv("PDK", spice.KIT)
+    with open(cells) as handle:
+        text = handle.read()
+    return folder, header, cells, text
+
+
+@pytest.fixture(scope="module")
+def monkeypatch_module():
+    with pytest.MonkeyPatch.context() as patch:
+        yield patch
+
+
+def test_charge_per_event_at_1_ua_against_the_netlist_capacitors(template, extracted):
+    """One unloaded point, about 6 s of CPU. Q = I/rate against (Cref + wiring)·Vref from the netlist."""
+    folder, header, cells, text = extracted
+    mim, wiring, units = netlist.capacitance_between(text, "top", "bottom")
+    assert units == 10
+    hand = (mim + wiring) * sizing.VREF
+
+    values = BENCH.parameters(template)
+    found, *_ = BENCH.point(template, values, header, cells, str(folder), 1e-6, loaded=False)
+    measured = 1e-6 / found
+    assert measured == pytest.approx(hand, rel=0.02)
+
+
+def test_first_event_at_10_na_against_the_ramp_and_tau_load(template, extracted):
+    """One loaded point, about 8 s of CPU. Cf from the netlist's units and wiring between IN and OUT."""
+    folder, header, cells, text = extracted
+    mim, wiring, _ = netlist.capacitance_between(text, "in", "out")
+    values = BENCH.parameters(template)
+    hand = (mim + wiring) * (values["utp"] - values["vcm"]) / 10e-9 + values["tau_load"]
+
+    _, train, *_ = BENCH.point(template, values, header, cells, str(folder), 10e-9, loaded=True)
+    assert rate.first_event(train, BENCH.JOIN) == pytest.approx(hand, rel=0.03)

@@ -58,6 +58,13 @@ Sign-off is `signoff run signoff/frontend.toml -D variant=beam_loss`, and the sa
 pending list, and CI accepts it while the project is being built up. SIGNOFF FAIL and
 SIGNOFF ERROR fail CI.
 
+The count-rate bench (benches/rate.py with the template benches/rate.sp) is a command bench.
+For each corner it runs ten transients of the extracted block, the five currents of the
+linearity row with and without the request's input load, each 1 µA run continued at 2.6 µA.
+It counts events between comparator crossings, in windows counted in events and bursts
+(aalvane/rate.py), and prints linearity_pct with the other rate figures. It imports the
+package, so signoff runs it with .venv/bin/python.
+
 After each sign-off, `python -m aalvane.checks.agreement VARIANT` reads signoff's
 spec/values.csv (and, for a figure that no row holds, the runs' logs), converts each figure
 from its name's unit suffix, and sets it beside the prediction in build/VARIANT/measured.md.
@@ -76,6 +83,7 @@ fails on the last two.
 | aalvane/sizing.py | sizes the block and writes build/VARIANT/devices.json, prediction.csv, prediction.md, sizes.md and benches/ |
 | aalvane/sheets.py | the prediction sheet, the measured sheet from signoff's results, and the unit of each figure from its name |
 | aalvane/checks/agreement.py | holds every predicted figure to its simulated twin within 20 %, and writes build/VARIANT/measured.csv and measured.md |
+| aalvane/rate.py | the count-rate bench's rate extraction: event starts, comparator crossings, bursts, windows and the linearity figures |
 | aalvane/laws.py | the equation engine: the papers' laws and the plan's sizing rules, each solvable for any symbol |
 | aalvane/spice.py | runs ngspice for the tool's own sweeps, one folder and one thread per run |
 | aalvane/tswitch.py | the T-switch sweep and its leakage-versus-Ron fit |
@@ -85,8 +93,8 @@ fails on the last two.
 | aalvane/devices.py | reads and checks a device list, and flattens a cell's instances |
 | aalvane/netlist.py | writes build/VARIANT/netlist/CELL.spice |
 | aalvane/layout/ | the klayout.db generator, writes build/VARIANT/gds/CELL.gds |
-| benches/ | bench templates, filled per variant into build/VARIANT/benches/ and run by `signoff` |
-| study/ | short simulations behind figures in the documents |
+| benches/ | bench templates, filled per variant into build/VARIANT/benches/ and run by `signoff`; loop.py and rate.py are command benches |
+| study/ | short simulations behind figures in the documents (fixed_rate.py, rate_tstep.py and the junction studies) |
 | signoff/ | frontend.toml, the locked frontend.limits.toml, pending |
 | tests/ | unit tests, tests/cases/ (own inputs), tests/faults/ (deliberate test bugs) |
 | doc/ | design_review.rst, laws.rst, and the datasheets integrator.rst, ota.rst and tswitch.rst |
