@@ -17,9 +17,11 @@ JOIN = 300e-9
 RAMP_STEPS = 20
 
 # With the load every burst held two events or more at both variants' 10 nA, so a burst is
-# planned as two, and the loaded window gets two bursts beyond 20·tau_load to end on.
+# planned as two. At 1 uA a burst and its gap took 1.1 and 2.2 tau_load (beam-loss, area
+# monitor), so the lead-in burst and the burst that ends the window are planned as 4 tau_load.
 BURST_EVENTS = 2
 SPARE_EVENTS = 1
+END_TAUS = 4
 
 # a run that proves too short for its window is run again, this many times, each half as long again
 RETRIES = 2
@@ -71,7 +73,8 @@ def plan(values, current, loaded, stretch=None, longer=1, finer=1):
     if loaded:
         first += values["tau_load"]
         bursts = (rate.BURSTS + 2) * BURST_EVENTS * period
-        needed = max(rate.TAUS * values["tau_load"] + 2 * BURST_EVENTS * period, bursts)
+        ends = max(END_TAUS * values["tau_load"], 2 * BURST_EVENTS * period)
+        needed = max(rate.TAUS * values["tau_load"] + ends, bursts)
     else:
         needed = (rate.INTERVALS + 2 + SPARE_EVENTS) * period
     tswitch = JOIN + first + longer * needed

@@ -26,8 +26,10 @@ Findings on the first plan
      - Linearity is the worst deviation from a line fitted with relative weights, relative
        to the line. The same curvature then reads 0.28 %. The tool predicts the figure with
        the bench's own fit.
-     - Not built yet: the rate bench, the linearity row and a unit test of the fit (0.28 %
-       weighted, 3.51 % unweighted).
+     - The rate bench (benches/rate.py) and the linearity row at seven corners in both
+       variants; tests/test_laws.py holds the fit to a hand calculation (0.28 % weighted,
+       3.51 % unweighted), and tests/test_rate_bench.py feeds the same rates to the bench's
+       figures and to the prediction and gets the same number.
    * - R2
      - With 1 nF on IN the loop settles with τload = 5 µs, so OUT is still above VTH after an
        event and the timing fires bursts at 20 MHz. A 3-interval count read 1 µA 14 to 20
@@ -36,8 +38,9 @@ Findings on the first plan
      - The timing never fires sooner than 1/ceiling after the last event. The rate bench
        carries the input load, waits 10·τload and measures over at least 20·τload between
        events that follow a full spacing.
-     - Not built yet: the rate bench at 1 µA with the load, and a unit test of the rate
-       extraction on a synthetic burst train.
+     - The rate bench with the load at every current, and tests/test_rate.py: a train of
+       bursts of 7 and 8 events gives its true rate only over matched windows. The lead-in
+       of one burst was not always enough (see C2 below).
    * - R3
      - A 40 µA tail moves 0.4 pC in 10 ns, but the beam-loss dump must move 1.5 pC, so only
        0.74 pC of the 1 pC Qref arrived (−26 %).
@@ -47,8 +50,8 @@ Findings on the first plan
      - The sizing (aalvane/sizing.py, tests/test_sizing.py) computes the dump step with the
        law and refuses a request whose event does not fit 0.8 of 1/ceiling: 162.6 ns of
        183 ns in 500 ns for the beam-loss channel, 60.0 ns of 80 ns in 100 ns for the area
-       monitor. Not built yet: qref_fc from the rate bench, with and without the input load,
-       in the agreement check.
+       monitor. qref_fc and qref_noload_fc from the rate bench, with and without the input
+       load, against their predictions in the agreement check.
    * - R4
      - A slow dump switch delivers the same short charge in every event. That is a gain
        error, which the fitted line absorbs, so the linearity row could not catch it.
@@ -109,8 +112,9 @@ Findings on the first plan
      - medium
      - VTH is set per variant to VCM + Qref/Cf + I·Td/Cf at 1 µA plus 25 mV.
      - The sizing sets VTH by the law (1.4811 V and 1.2860 V), with a hand calculation in
-       tests/test_sizing.py, and fills it into the benches. Not built yet: the predicted time
-       to the first event against the rate bench at 10 nA.
+       tests/test_sizing.py, and fills it into the benches. first_event_us from the rate bench
+       at 10 nA with the load against Cf·(VTH − VCM)/I + τload, in the agreement check and by
+       hand in tests/test_rate_bench.py.
    * - R10
      - The per-device coefficient was used for the whole input pair, so a 75 µm/1 µm pair
        was predicted at 0.52 mV where the Monte Carlo gives 0.73 mV, and the NMOS sinks
@@ -208,8 +212,8 @@ within a few per cent of the fit, and found these four cases.
      - low
      - The agreement check will compare linearity_pct at tt, where the prediction's gm1
        holds. Predicting each corner with its own gm1 is left for the rate bench.
-     - The agreement check is built. Not built yet: the rate bench, so the linearity
-       figures stand as listed misses without a twin.
+     - The rate bench measures linearity at all seven corners, and the agreement check
+       compares it at tt. The corners are not predicted one by one.
    * - B3
      - The three T-switches share one cell, so a patch that drops the tie from that cell
        drops the ties of the dump and calibration switches too, and the tie fault tests more
@@ -233,3 +237,83 @@ within a few per cent of the fit, and found these four cases.
        left for a later sizing change.
      - The leak bench reads 1.97 fA to 2.00 fA for the area monitor's summing node over the
        five corners at 27 °C, and 17.1 fA to 18.2 fA at 85 °C (doc/tswitch.rst).
+
+Review of the count-rate bench
+------------------------------
+
+The count-rate bench departs from the plan in its method. It takes the rate between
+comparator crossings interpolated from OUT, not between digital event starts, because the
+comparator is only seen at analog time points. With the input load a window may start at any
+burst after the first, its end states must hold within 1 % of I·T of each other, and that
+charge is credited to the window. RST falls through a PWL source, not a bridge. The 2.6 µA
+point continues the 1 µA run and is counted as a train held at the ceiling. A fixed-rate
+study (study/fixed_rate.py) found that the charge per event lies above Cref·Vref because of
+the wiring between the TOP and BOTTOM nets (36.1 fF and 29.6 fF), not because of switch
+charge, which is small and negative. One review read only the requirements, the plan and a
+note of these changes, and checked them with an event-level numpy model of the loaded loop
+(no ngspice run of the block). Its six cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - One sweep of the rate bench costs about 33 CPU minutes over both variants and seven
+       corners, and the slow recharge fault runs the row again, so CI would come to about
+       80 CPU minutes standalone against the plan's 50.
+     - high
+     - The loaded windows lost their slack and tight match (C2), so the runs end two bursts
+       after 20·τload. The fault's entry still runs the whole bench.
+     - The CPU time of .ci/run in each closing note. The fault is not planted yet.
+   * - C2
+     - A match of 0.02 % of I·T between the two ends of a loaded window asks IN to repeat
+       within 20 µV, but IN at burst starts alternates by 0.1 mV to 0.5 mV and may change
+       regime (bursts of 6 then 5 events after 87 µs at ff in the beam-loss channel), so runs
+       had to be repeated longer or failed.
+     - high
+     - The match is 1 % of I·T, and the charge (Cf + Cload + Cin)·ΔV_IN that the two ends
+       hold apart is credited, N/(T + ΔS/I). A run still too short is repeated 1.5 times
+       longer, at most twice.
+     - tests/test_rate.py: a window 0.88 % out of balance gives the true rate once credited,
+       and the match is tested just inside and just outside.
+   * - C3
+     - In the review's model the slow recharge switch lowers the charge at 1 µA, which
+       cancels the growth from the ramp error, so the unloaded sweep reads straighter
+       (0.15 % and 0.10 %). Only the loaded bursts show the fault, 8.1 % in the area monitor
+       and 1.0 % to 1.1 % in the beam-loss channel, which a faster corner would miss.
+     - high
+     - For the fault's issue: a second entry that compares the charge of a burst's second
+       event with its first at 10 nA with the load, which the model moves by −7 % and −29 %
+       under the fault against −0.1 % and −0.2 % clean.
+     - Not built yet: the injection_switch_slow fault and its second entry.
+   * - C4
+     - The linearity_2u6 prediction takes Qref = Cref·Vref, but the extracted area monitor
+       moves 227.5 fC per event, so 2.6 µA asks 11.4 MHz of its 10 MHz ceiling, not 13 MHz,
+       and the row reads about 10 % against the predicted 16 %. Above about 258 fC per event, 2.6 µA
+       would no longer reach the ceiling, and the held-train rule would not apply.
+     - medium
+     - Listed as aalvane:miss:agreement_area_monitor_rate_linearity_2u6_pct. The prediction
+       needs the TOP wiring, which the tool cannot know before layout.
+     - The agreement check at tt.
+   * - C5
+     - The linearity law misses the area monitor's curvature: the charge grows 0.64 % from
+       100 nA to 1 µA against the law's 0.45 %, so 0.360 % is measured against 0.276 %.
+     - medium
+     - Listed as aalvane:miss:agreement_area_monitor_rate_linearity_pct. The ramp error acts
+       on all of TOP's capacitance and OUT couples onto TOP during the dump, and neither is
+       in the law.
+     - tests/test_fixed_rate.py holds the sense of the growth against a fixed-rate transient
+       of the extracted beam-loss block.
+   * - C6
+     - A switch to 2.6 µA that lands in a gap starts the held train some spacings late, and
+       16 spacings left the held tail short of twice the longest burst at 6 to 9 of 24
+       switch phases in the review's model.
+     - medium
+     - The run goes on for 24 spacings after the switch.
+     - The 2.6 µA points of every corner read held in the sign-off runs.
+

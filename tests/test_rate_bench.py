@@ -58,9 +58,10 @@ def test_plan_holds_the_windows_by_count(template):
         _, _, end = BENCH.plan(values, current, loaded=False)
         assert end - BENCH.JOIN - first == pytest.approx((rate.INTERVALS + 3) * period, rel=1e-9)
 
-        # loaded: 20 tau_load and two bursts of two to end on, and five such bursts at least
+        # loaded: 20 tau_load with a lead-in burst and an end burst, and five bursts of two at least
         tstep, _, end = BENCH.plan(values, current, loaded=True)
         length = end - BENCH.JOIN - first - values["tau_load"]
+        assert length >= (rate.TAUS + BENCH.END_TAUS) * values["tau_load"] * (1 - 1e-12)
         assert length >= (rate.TAUS * values["tau_load"] + 4 * period) * (1 - 1e-12)
         assert length >= (rate.BURSTS + 2) * 2 * period * (1 - 1e-12)
         assert tstep == pytest.approx(period / BENCH.RAMP_STEPS, rel=1e-9)
