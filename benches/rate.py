@@ -17,20 +17,22 @@ JOIN = 300e-9
 RAMP_STEPS = 20
 
 # With the load every burst held two events or more at both variants' 10 nA, so a burst is
-# planned as two. At 1 uA a burst and its gap took 1.1 and 2.2 tau_load (beam-loss, area
-# monitor), so the lead-in burst and the burst that ends the window are planned as 4 tau_load.
+# planned as two. A burst and its gap took 1.1 and 2.2 tau_load at 1 uA (beam-loss, area
+# monitor) and three events at 300 nA in the area monitor, so the lead-in burst and the burst
+# that ends the window are planned as 4 tau_load or six events, whichever is longer.
 BURST_EVENTS = 2
 SPARE_EVENTS = 1
 END_TAUS = 4
+END_EVENTS = 6
 
 # a run that proves too short for its window is run again, this many times, each half as long again
 RETRIES = 2
 LONGER = 1.5
 
-# The train held at the ceiling at 2.6 uA, counted in spacings from the switch. A switch that
-# lands in a gap starts the held train some spacings late, and the held tail must then outgrow
-# twice the longest burst (six or seven events at 1 uA).
-HOLD_SPACINGS = 24
+# The train held at the ceiling at 2.6 uA, counted in spacings from the switch. Under the load a
+# switch that lands in a gap starts the held train some spacings late, and the held tail must
+# then outgrow twice the longest burst (six or seven events at 1 uA).
+HOLD_SPACINGS = {False: 10, True: 24}
 
 # beyond aalvane.spice's patterns, lines that mean a deck was not read as written
 NOT_READ = re.compile(r"no such command|is not a valid .* line, ignored|^\s*undefined parameter|unable to open", re.IGNORECASE)
@@ -73,7 +75,7 @@ def plan(values, current, loaded, stretch=None, longer=1, finer=1):
     if loaded:
         first += values["tau_load"]
         bursts = (rate.BURSTS + 2) * BURST_EVENTS * period
-        ends = max(END_TAUS * values["tau_load"], 2 * BURST_EVENTS * period)
+        ends = max(END_TAUS * values["tau_load"], END_EVENTS * period)
         needed = max(rate.TAUS * values["tau_load"] + ends, bursts)
     else:
         needed = (rate.INTERVALS + 2 + SPARE_EVENTS) * period
@@ -81,7 +83,7 @@ def plan(values, current, loaded, stretch=None, longer=1, finer=1):
     tstep = period / (RAMP_STEPS * finer)
     if stretch is None:
         return tstep, tswitch, tswitch
-    return tstep, tswitch + HOLD_SPACINGS * values["spacing"], tswitch
+    return tstep, tswitch + HOLD_SPACINGS[bool(loaded)] * values["spacing"], tswitch
 
 
 def deck(template, header, cells, current, loaded, tstep, tstop, tswitch, stretch):
@@ -96,7 +98,7 @@ def deck(template, header, cells, current, loaded, tstep, tstop, tswitch, stretc
         ".control",
         f"tran {tstep:.6g} {tstop:.9g}",
         "eprint start > events.txt",
-        "set wr_singlescale", "set wr_vecnames",
+        "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
         "wrdata wave.txt v(in) v(out)",
         ".endc", ".end", "",
     ]

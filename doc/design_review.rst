@@ -267,8 +267,9 @@ note of these changes, and checked them with an event-level numpy model of the l
        corners, and the slow recharge fault runs the row again, so CI would come to about
        80 CPU minutes standalone against the plan's 50.
      - high
-     - The loaded windows lost their slack and tight match (C2), so the runs end two bursts
-       after 20·τload. The fault's entry still runs the whole bench.
+     - The loaded windows lost their slack and tight match (C2), and a loaded run is planned
+       as its lead-in burst, 20·τload and an end burst (4·τload for the two bursts). The
+       fault's entry still runs the whole bench.
      - The CPU time of .ci/run in each closing note. The fault is not planted yet.
    * - C2
      - A match of 0.02 % of I·T between the two ends of a loaded window asks IN to repeat

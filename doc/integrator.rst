@@ -279,6 +279,252 @@ over the swing (doc/tswitch.rst gives the deck and the figures per corner). In t
 Both rows hold at the five process corners. The calibration figure is predicted in
 build/VARIANT/prediction.md, but its bench is not written yet, so nothing measures it.
 
+Count rate
+----------
+
+benches/rate.py measures the count rate of the extracted block with an XSPICE comparator
+and event timing around it (benches/rate.sp). The comparator is a ``hyst`` model whose upper
+threshold is VTH and whose hysteresis follows from the divider law of Comparative Analysis of
+Ultra-Low Current Measurement Topologies, Section IV (the R2, UTP and LTP row of the sizing
+table), followed by an ``adc_bridge`` with the 50 ns delay Td. The timing
+is a one-shot chain of XSPICE gates, delays and latches with no clock. An event starts when
+the comparator is high and a lock, set by the previous start, has cleared 1/ceiling later.
+Four delayed copies of the start set and reset the latches that drive INJ_TIE, INJ_DUMP and
+INJ_HIGH through a ``dac_bridge`` with 1 ns edges, in the five steps of the table above. OUT
+carries 2 pF. RST falls once, 100 ns after the start, through a PWL source with a 1 ns edge.
+
+The detector is joined at 300 ns. Until then an ideal follower holds the request's input
+load at IN's own voltage, so the join moves no charge, and the current source pulling I out
+of IN starts at the join. Each corner runs ten transients: 10, 30, 100 and 300 nA and 1 µA,
+each without the load and with it. Both 1 µA runs continue at 2.6 µA after their own window.
+
+The rate is counted between comparator crossings. The comparator only switches at analog
+time points, which lie up to tstep apart on the ramp, so the crossing of OUT through VTH is
+interpolated from the waveform, and in steady state two crossings are exactly Q/I apart.
+Events inside a burst start on the lock and take their digital times. The windows
+(aalvane/rate.py) are counted in events and bursts:
+
+- Without the load, one event of lead-in, then every interval after it, three at least.
+- With the load, every event comes in a burst at the ceiling spacing, even at 10 nA, because
+  the load takes the dumped charge first and OUT is still above the lower threshold when the
+  lock clears. A window runs from the crossing of one burst start to that of a later one,
+  after a lead-in burst, over three bursts and 20·τload at least. Its two ends must hold the
+  same state within 1 % of I·T, and the charge ΔS = (Cf + Cload + Cin)·ΔV_IN that they still
+  hold apart is credited, rate = N/(T + ΔS/I). Of the windows that qualify, the one that ends
+  first is taken.
+- At 2.6 µA both requests ask more than their ceiling, the timing holds the events at the
+  spacing, and OUT runs away. The held train is counted from its digital starts after one
+  event of lead-in. Under the load it must hold more than twice the events of the longest
+  burst before it, so that it cannot be an ordinary burst.
+
+tstep is a twentieth of the ramp between two events, Qref/(20·I), and the edges bring their
+own breakpoints. A run that proves too short for its window is run again 1.5 times longer,
+at most twice. A rate of zero or below fails the run.
+
+The bench prints the rate and deviation at every current, and these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Taken as
+   * - rate.linearity_pct
+     - worst deviation from the relative-weighted line, 10 nA to 1 µA, the worse sweep
+   * - rate.linearity_load_pct
+     - the same for the loaded sweep alone
+   * - rate.linearity_2u6_pct
+     - the same with 2.6 µA added, the worse sweep
+   * - rate.qref_fc
+     - 1/slope of the loaded sweep's line
+   * - rate.qref_noload_fc
+     - I/rate at 1 µA without the load
+   * - rate.first_event_us
+     - from the join to the first event at 10 nA with the load
+   * - rate.least_spacing_ns
+     - the least time between two event starts over every run
+
+The figures below come from .ci/run of commit cc5cc38 on a clean clone with two cores on
+2026-12-20, on the netlists that signoff extracted. The rates at tt, with I/Qref from the
+drawn Cref·Vref beside them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current
+     - Beam-loss, unloaded
+     - Beam-loss, loaded
+     - Area monitor, unloaded
+     - Area monitor, loaded
+   * - 10 nA
+     - 9.7177 kHz (−0.062 %)
+     - 9.7127 kHz (−0.028 %)
+     - 44.204 kHz (−0.053 %)
+     - 44.389 kHz (−0.018 %)
+   * - 30 nA
+     - 29.151 kHz (+0.138 %)
+     - 29.143 kHz (+0.072 %)
+     - 132.60 kHz (+0.109 %)
+     - 133.20 kHz (+0.042 %)
+   * - 100 nA
+     - 97.131 kHz (+0.171 %)
+     - 97.084 kHz (+0.042 %)
+     - 441.91 kHz (+0.152 %)
+     - 443.82 kHz (+0.018 %)
+   * - 300 nA
+     - 291.06 kHz (+0.077 %)
+     - 291.20 kHz (+0.031 %)
+     - 1325.5 kHz (+0.155 %)
+     - 1332.6 kHz (+0.109 %)
+   * - 1 µA
+     - 966.27 kHz (−0.321 %)
+     - 969.20 kHz (−0.116 %)
+     - 4395.5 kHz (−0.360 %)
+     - 4430.5 kHz (−0.151 %)
+   * - 2.6 µA
+     - 1998.4 kHz, held
+     - 1998.4 kHz, held
+     - 9959.2 kHz, held
+     - 9959.2 kHz, held
+
+The deviation in brackets is from each sweep's own relative-weighted line. I/Qref at 1 µA
+would read 1000.4 kHz and 5002.2 kHz: the block moves 1034.9 fC and 227.5 fC per event
+there, 3.5 % and 13.8 % above Cref·Vref. A fixed-rate study of the extracted block
+(study/fixed_rate.py, tt, 100 nA) puts almost all of that on the wiring capacitance between
+the TOP and BOTTOM nets, 36.1 fF and 29.6 fF, which the extraction adds to Cref. The tie and
+dump switches release about −3 fC per event with 1 ns edges. The charge per event grows from
+100 nA to 1 µA by 0.53 % and 0.64 %, where the law gives 0.45 %, so the rate bends below the
+line at 1 µA as predicted.
+
+Linearity per corner, in per cent (the row takes the worse sweep, against 1 %):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Beam-loss unloaded
+     - Beam-loss loaded
+     - Beam-loss to 2.6 µA
+     - Area unloaded
+     - Area loaded
+     - Area to 2.6 µA
+   * - tt
+     - 0.321
+     - 0.116
+     - 14.76
+     - 0.360
+     - 0.151
+     - 9.94
+   * - ss
+     - 0.305
+     - 0.099
+     - 9.65
+     - 0.355
+     - 0.315
+     - 4.59
+   * - ff
+     - 0.337
+     - 0.211
+     - 19.50
+     - 0.433
+     - 0.079
+     - 14.96
+   * - sf
+     - 0.304
+     - 0.108
+     - 14.77
+     - 0.319
+     - 0.327
+     - 9.94
+   * - fs
+     - 0.325
+     - 0.079
+     - 14.76
+     - 0.343
+     - 0.101
+     - 9.86
+   * - ss_hot
+     - 0.347
+     - 0.144
+     - 9.65
+     - 0.333
+     - 0.116
+     - 4.70
+   * - ff_cold
+     - 0.289
+     - 0.220
+     - 19.56
+     - 0.292
+     - 0.191
+     - 14.77
+
+The linearity row holds at every corner in both variants, at 0.433 % at worst (area
+monitor, ff). The stretch row to 2.6 µA is not met. Both requests ask more than their
+ceiling there, the timing holds the rate at the ceiling, and the line bends by the shortfall.
+That is a property of the requests, and it stands in signoff/pending.
+
+Predictions against the bench at tt (build/VARIANT/measured.md):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - Beam-loss
+     - Area monitor
+   * - rate.linearity_pct
+     - 0.276 %
+     - 0.321 % (13.9 %)
+     - 0.360 % (23.3 %, listed)
+   * - rate.linearity_2u6_pct
+     - 16.15 %
+     - 14.76 % (9.4 %)
+     - 9.94 % (62 %, listed)
+   * - rate.qref_fc
+     - 999.6 fC and 199.9 fC
+     - 1030.6 fC (3.0 %)
+     - 225.4 fC (11.3 %)
+   * - rate.qref_noload_fc
+     - 1004.6 fC and 200.9 fC
+     - 1034.9 fC (2.9 %)
+     - 227.5 fC (11.7 %)
+   * - rate.first_event_us
+     - 120.2 µs and 35.75 µs
+     - 121.4 µs (1.0 %)
+     - 35.78 µs (0.1 %)
+   * - rate.least_spacing_ns
+     - 500 ns and 100 ns
+     - 500.41 ns (0.1 %)
+     - 100.41 ns (0.4 %)
+
+The predictions of Qref count neither the TOP wiring nor the switches' charge, because the
+tool has no model of the layout's wiring or of channel charge. The wiring is 15 % of Cref in
+the area monitor, and it is what puts its two linearity predictions outside 20 %: the ramp
+error acts on all of TOP's capacitance, and 15 fF from OUT to TOP adds a share that grows
+with the current, so the area monitor bends more than the law says, and its measured Qref
+lets 2.6 µA ask only 11.4 MHz of its 10 MHz ceiling, not 13 MHz. Both stand in
+signoff/pending as listed misses of the agreement check.
+
+The first event at 10 nA with the load is predicted as Cf·(VTH − VCM)/I + τload.
+tests/test_rate_bench.py runs that point on a fresh extraction and holds it within 3 % of
+the same formula with the netlist's Cf and its IN–OUT wiring, and holds the charge per event
+at 1 µA without the load within 2 % of (Cref + wiring)·Vref from the netlist.
+
+tstep was checked at the loaded 1 µA point at tt (study/rate_tstep.py). The beam-loss
+channel reads 969.567 kHz at tstep = 50 ns and 969.650 kHz at 10 ns, 0.0085 % apart. The area
+monitor reads 4428.92 kHz at 10 ns and 4426.42 kHz at 2 ns, 0.056 % apart, just outside the
+0.05 % asked. The two runs settled into bursts of five and of four events, two regimes in
+which IN sits 0.45 mV apart at the burst starts, and Q = Cref·(Vref − ΔV_IN) moves by that
+share. Within one regime, 10 ns against 5 ns and 2 ns against 1 ns agree within 0.004 %. The
+miss stands in signoff/pending.
+
+Cost. On two cores the rate bench took, per corner, 48 s to 64 s of CPU for the unloaded
+sweep and 144 s to 187 s for the loaded one in the beam-loss channel (54 to 59 and 200 to 241
+events), and 39 s to 48 s and 90 s to 133 s in the area monitor (48 to 54 and 128 to 137
+events). The loaded 1 µA run is the costly one: 144 events and 93 s at tt in the beam-loss
+channel. An event costs about 0.6 s. Of the 164 time points of one unloaded 1 µA period at tt
+(beam-loss), 137 fall inside the 183 ns event, where each of the six 1 ns control edges
+restarts the step from a few picoseconds, and 25 on the ramp.
+
 Stability
 ---------
 

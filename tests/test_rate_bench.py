@@ -1,4 +1,4 @@
-"""The count-rate bench: its parameters, its plan, one fit for bench and prediction, and two figures by hand."""
+"""The count-rate bench: its parameters, its plan, one fit for bench and prediction, and two figures against hand calculations."""
 
 import importlib.util
 import os
@@ -62,7 +62,7 @@ def test_plan_holds_the_windows_by_count(template):
         tstep, _, end = BENCH.plan(values, current, loaded=True)
         length = end - BENCH.JOIN - first - values["tau_load"]
         assert length >= (rate.TAUS + BENCH.END_TAUS) * values["tau_load"] * (1 - 1e-12)
-        assert length >= (rate.TAUS * values["tau_load"] + 4 * period) * (1 - 1e-12)
+        assert length >= (rate.TAUS * values["tau_load"] + BENCH.END_EVENTS * period) * (1 - 1e-12)
         assert length >= (rate.BURSTS + 2) * 2 * period * (1 - 1e-12)
         assert tstep == pytest.approx(period / BENCH.RAMP_STEPS, rel=1e-9)
 
@@ -71,7 +71,9 @@ def test_plan_holds_the_windows_by_count(template):
     again = BENCH.plan(values, 1e-6, True, rate.STRETCH_CURRENT, longer=BENCH.LONGER, finer=5)
     assert again[2] - once[2] > (BENCH.LONGER - 1) * rate.TAUS * values["tau_load"]
     assert again[0] == pytest.approx(once[0] / 5, rel=1e-9)
-    assert once[1] - once[2] == pytest.approx(BENCH.HOLD_SPACINGS * values["spacing"], rel=1e-9)
+    assert once[1] - once[2] == pytest.approx(BENCH.HOLD_SPACINGS[True] * values["spacing"], rel=1e-9)
+    unloaded = BENCH.plan(values, 1e-6, False, rate.STRETCH_CURRENT)
+    assert unloaded[1] - unloaded[2] == pytest.approx(BENCH.HOLD_SPACINGS[False] * values["spacing"], rel=1e-9)
 
 
 # one fit for the bench and the prediction
@@ -87,7 +89,7 @@ def test_bench_and_prediction_read_the_same_rates_alike(sized):
     assert figures["qref_noload"] == pytest.approx(predicted["rate.qref_noload_fc"], rel=1e-12)
 
 
-# two figures of the bench by hand, on the extracted block at tt
+# two figures of the bench against hand calculations, on the extracted block at tt
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory, monkeypatch_module):
