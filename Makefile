@@ -8,7 +8,7 @@ VARIANTS := beam_loss area_monitor
 VARIANT ?= beam_loss
 CELLS := ota tswitch integrator
 TABLES := tswitch_fit.yaml hv_devices.csv
-SIZING := $(addprefix aalvane/,sizing.py request.py laws.py rate.py sheets.py devices.py devicetable.py tswitch.py files.py) \
+SIZING := $(addprefix aalvane/,sizing.py request.py laws.py rate.py sheets.py units.py devices.py devicetable.py tswitch.py files.py) \
 	$(addprefix tables/,$(TABLES)) $(wildcard benches/*.sp)
 
 VENV := .venv
@@ -16,7 +16,7 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 
-.PHONY: all views devices netlist gds tables update-tables plot check test signoff agreement clean
+.PHONY: all views devices netlist gds tables update-tables plot rate-figures check test signoff agreement clean
 
 all: $(addprefix build/tables/,$(TABLES)) $(foreach v,$(VARIANTS),build/$(v)/devices.json $(foreach c,$(CELLS),build/$(v)/netlist/$(c).spice build/$(v)/gds/$(c).gds))
 
@@ -49,20 +49,31 @@ build/tables/hv_devices.csv: aalvane/devicetable.py aalvane/spice.py | $(VENV)/d
 update-tables: tables
 	cp $(addprefix build/tables/,$(TABLES)) tables/
 
-plot: doc/tswitch_trade.png
+plot: doc/tswitch_trade.png doc/rate_error.png
 
 doc/tswitch_trade.png: tables/tswitch_fit.yaml aalvane/plots.py aalvane/tswitch.py | $(VENV)/plot
 	$(PYTHON) -m aalvane.plots $< $@
+
+doc/rate_error.png: doc/rate_figures.csv aalvane/plots.py aalvane/rate_figures.py | $(VENV)/plot
+	$(PYTHON) -m aalvane.plots $< $@
+
+# the count-rate figures of both variants, read after `make signoff`, which this target does not run
+rate-figures: | $(VENV)/done
+	$(PYTHON) -m aalvane.rate_figures collect doc/rate_figures.csv
+	$(PYTHON) -m aalvane.rate_figures tables doc/rate_figures.csv doc/rate_figures.rst
+
+doc/rate_figures.rst: doc/rate_figures.csv aalvane/rate_figures.py | $(VENV)/done
+	$(PYTHON) -m aalvane.rate_figures tables $< $@
 
 # sizing: device list, prediction sheet and filled benches of one variant
 build/%/devices.json: requests/%.yaml $(SIZING) | $(VENV)/done
 	$(PYTHON) -m aalvane.sizing $< build/$*
 
-$(foreach c,$(CELLS),build/%/netlist/$(c).spice) &: build/%/devices.json aalvane/netlist.py | $(VENV)/done
+$(foreach c,$(CELLS),build/%/netlist/$(c).spice) &: build/%/devices.json aalvane/netlist.py aalvane/units.py | $(VENV)/done
 	$(PYTHON) -m aalvane.netlist $< build/$*/netlist
 
 # The kit's PCell library writes fixed names under TMPDIR when it loads, so every run gets its own.
-$(foreach c,$(CELLS),build/%/gds/$(c).gds) &: build/%/devices.json aalvane/devices.py $(wildcard aalvane/layout/*.py)
+$(foreach c,$(CELLS),build/%/gds/$(c).gds) &: build/%/devices.json aalvane/devices.py aalvane/units.py $(wildcard aalvane/layout/*.py)
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r aalvane/layout/generate.py -rd devices=$< -rd out=build/$*/gds; status=$$?; rm -rf $$scratch; exit $$status
 
 # tests and sign-off

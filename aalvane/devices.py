@@ -2,13 +2,13 @@
 
 import argparse
 import json
-import math
 import re
 import sys
 
 import yaml
 
 from aalvane.files import read_text, write_text
+from aalvane.units import si_value
 
 KINDS = {
     "sg13_hv_nmos": ("d", "g", "s", "b"),
@@ -30,11 +30,6 @@ KIT = "ihp-sg13g2"
 FIELDS = ("name", "kind", "terminals", "w", "l", "fingers", "multiplier", "group")
 INSTANCE_FIELDS = ("name", "cell", "nets")
 
-SUFFIXES = {
-    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-    "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
-}
-NUMBER = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?\s*$", re.IGNORECASE)
 NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
 # the kit's cmim_core at cap_typ: area and perimeter capacitance
@@ -44,21 +39,6 @@ CAP_PERIMETER = 40e-12
 
 class DeviceListError(ValueError):
     pass
-
-
-def si_value(text, where):
-    if isinstance(text, bool):
-        raise DeviceListError(f"{where}: not a number: {text!r}")
-    if isinstance(text, (int, float)):
-        value = float(text)
-    else:
-        match = NUMBER.match(str(text))
-        if not match:
-            raise DeviceListError(f"{where}: not a number: {text!r}")
-        value = float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
-    if not math.isfinite(value):
-        raise DeviceListError(f"{where}: not a finite number: {text!r}")
-    return float(f"{value:.12g}")
 
 
 def cmim_capacitance(width, length):
@@ -109,7 +89,7 @@ def check_device(cell, entry):
 
     device = {"name": name, "kind": kind, "terminals": {pin: terminals[pin] for pin in KINDS[kind]}}
     for field in ("w", "l"):
-        value = si_value(entry[field], f"{where}: field '{field}'")
+        value = si_value(entry[field], f"{where}: field '{field}'", DeviceListError)
         low, high = LIMITS[kind][field]
         if value <= 0:
             raise DeviceListError(f"{where}: field '{field}' must be positive, not {entry[field]!r}")

@@ -78,6 +78,7 @@ SYMBOLS = {
     "WLp": ("m²", "positive"),
     "WLn": ("m²", "positive"),
     "WLm": ("m²", "positive"),
+    "shortfall": ("", "nonnegative"),
 }
 
 SIGN_WORDS = {"positive": "positive", "nonnegative": "zero or positive"}
@@ -390,6 +391,10 @@ THRESHOLD = Law(
     "comparator threshold", f"{PLAN}, VTH, design-review finding R9",
     "Vth = Vcm + Qref/Cf + Ilin*Td/Cf + margin")
 
+RECHARGE_SHORTFALL = Law(
+    "recharge shortfall", f"{PLAN}, pending list and faults, design-review finding R4",
+    "shortfall = exp(-t/(Ron*Cref))")
+
 OFFSET_SIGMA = Law(
     "offset sigma", f"{PLAN}, offset, design-review finding R10",
     "sigma = sqrt(2*(Ap**2/WLp + (gm_n/gm1)**2*An**2/WLn + (gm_m/gm1)**2*Ap**2/WLm))")
@@ -399,6 +404,7 @@ LAWS = (
     REFERENCE_CHARGE, CHARGE_BALANCE_OFFSET, HYSTERESIS_UPPER, HYSTERESIS_LOWER,
     THRESHOLD_DIFFERENCE, LEAST_CURRENT, LEAST_CURRENT_APPROX, OVERSHOOT, CEILING_CURRENT,
     QREF_RULE, SUMMING_ERROR, EVENT_CHARGE, GM1_RULE, LOOP_TIME_CONSTANT, DUMP_STEP, THRESHOLD, OFFSET_SIGMA,
+    RECHARGE_SHORTFALL,
 )
 
 
@@ -445,6 +451,21 @@ def recharge(Ron, Cref, event_time, ceiling):
         raise LawError(f"{where}: {RECHARGE_TAUS}·Ron·Cref = {show(settle, 's')} does not fit the idle time "
                        f"1/ceiling − event_time = {show(idle, 's')} at ceiling = {show(ceiling, 'Hz')}")
     return settle, idle
+
+
+def recharge_shortfall(Ron, Cref, spacing, t_dump, t_step):
+    """The part of Vref that the bottom plate still lacks when the next event's dump step begins.
+
+    The recharge runs from the end of one dump step to the start of the next, spacing − t_step − t_dump.
+    """
+    where = "recharge shortfall"
+    spacing = number("spacing", spacing, "positive", where)
+    t_dump = number("t_dump", t_dump, "positive", where)
+    t_step = number("t_step", t_step, "positive", where)
+    idle = spacing - t_step - t_dump
+    if np.any(idle <= 0):
+        raise LawError(f"{where}: the next dump step begins before this one ends, spacing = {show(spacing, 's')}")
+    return RECHARGE_SHORTFALL(t=idle, Ron=Ron, Cref=Cref)
 
 
 def event_charge(I, Cref, Vref, Vos, CL, Cf, gm1):

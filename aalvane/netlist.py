@@ -5,7 +5,8 @@ import os
 import sys
 import tempfile
 
-from aalvane.devices import DeviceListError, cmim_capacitance, flatten, read_source, si_value
+from aalvane.devices import DeviceListError, cmim_capacitance, flatten, read_source
+from aalvane.units import si_value
 
 
 # reading an extracted netlist
@@ -33,11 +34,77 @@ def capacitance_between(text, first, second):
             size = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
             if "l" not in size or "w" not in size:
                 raise DeviceListError(f"'{line}': a cap_cmim without w and l")
-            mim += cmim_capacitance(si_value(size["w"], line), si_value(size["l"], line))
+            mim += cmim_capacitance(si_value(size["w"], line, DeviceListError), si_value(size["l"], line, DeviceListError))
             units += 1
         elif words[0][0] in "cC":
-            wiring += si_value(words[3], line)
+            wiring += si_value(words[3], line, DeviceListError)
     return mim, wiring, units
+
+
+# parallel devices
+
+MERGED_KINDS = ("sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim")
+JUNCTIONS = {"ad", "as", "pd", "ps"}
+
+
+def merge_parallel(text):
+    """The netlist with every set of identical devices in parallel written once, their multipliers added.
+
+    The extractor writes each finger and each capacitor unit as a device of its own. A MOSFET may have
+    its drain and source swapped within a set when its areas and perimeters swap with them.
+    """
+    lines, sets = [], {}
+    cell = None
+    for line in logical_lines(text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1].lower() if len(words) > 1 else ""
+        if not words or words[0][0] not in "xX":
+            lines.append(line)
+            continue
+
+        nets = [word for word in words[1:] if "=" not in word]
+        kind = nets.pop().lower() if nets else ""
+        if kind not in MERGED_KINDS:
+            lines.append(line)
+            continue
+        sizes = {}
+        for word in words[1 + len(nets) + 1:]:
+            name, equals, value = word.partition("=")
+            if not equals or not name or not value:
+                raise DeviceListError(f"'{line}': '{word}' is not a parameter")
+            sizes[name.lower()] = value
+        multiplier = si_value(sizes.pop("m", "1"), line, DeviceListError)
+        if not multiplier > 0:
+            raise DeviceListError(f"'{line}': the multiplier must be positive")
+
+        if kind == "cap_cmim":
+            if len(nets) != 2:
+                raise DeviceListError(f"'{line}': a cap_cmim has two terminals")
+            ends = tuple(net.lower() for net in nets)
+        else:
+            if len(nets) != 4:
+                raise DeviceListError(f"'{line}': a {kind} has four terminals")
+            drain, source = nets[0], nets[2]
+            ends = frozenset([(drain.lower(), sizes.get("ad"), sizes.get("pd")),
+                              (source.lower(), sizes.get("as"), sizes.get("ps"))])
+            ends = (nets[1].lower(), nets[3].lower(), ends)
+        shape = tuple(sorted((name, value.lower()) for name, value in sizes.items() if name not in JUNCTIONS or kind == "cap_cmim"))
+        key = (cell, kind, ends, shape)
+        if key in sets:
+            sets[key][1] += multiplier
+        else:
+            sets[key] = [words[0], multiplier, nets, kind, sizes]
+            lines.append(key)
+
+    merged = []
+    for line in lines:
+        if isinstance(line, str):
+            merged.append(line)
+            continue
+        name, multiplier, nets, kind, sizes = sets[line]
+        merged.append(" ".join([name, *nets, kind, *(f"{key}={value}" for key, value in sizes.items()), f"m={multiplier:.12g}"]))
+    return "\n".join(merged) + "\n"
 
 
 # writing

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from aalvane import tswitch  # noqa: E402
+from aalvane import rate_figures, tswitch  # noqa: E402
 
 NMOS = "sg13_hv_nmos"
 
@@ -55,17 +55,52 @@ def tswitch_trade(fit, path):
     figure.savefig(path, dpi=80, metadata={"Software": None})
 
 
+def rate_error(csv_path, png_path):
+    collected = rate_figures.read_figures(csv_path)
+    limit_pct = rate_figures.linearity_limit()
+    variants = collected.variants()
+    currents = rate_figures.CURRENTS_NA
+    figure, axes = plt.subplots(len(variants), 2, figsize=(9, 6), sharex=True, sharey=True, squeeze=False)
+
+    for row, variant in zip(axes, variants):
+        for axis, sweep in zip(row, rate_figures.SWEEPS):
+            for corner in collected.corners(variant):
+                error = [collected.value(variant, corner, rate_figures.deviation(current, sweep)) for current in currents]
+                axis.plot(currents, error, "o-", markersize=3, label=corner)
+            for limit in (-limit_pct, limit_pct):
+                axis.axhline(limit, color="k", linestyle="--", linewidth=0.8)
+            axis.set_xscale("log")
+            axis.set_xticks(currents, [rate_figures.current_text(current) for current in currents])
+            axis.minorticks_off()
+            axis.set_title(f"{rate_figures.name_of(variant)}, {rate_figures.SWEEP_NAMES[sweep]}", fontsize=9)
+            axis.grid(True, alpha=0.3)
+
+    for axis in axes[-1]:
+        axis.set_xlabel("input current")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("deviation from the line (%)")
+    axes[0][0].legend(fontsize=7, ncol=4, loc="upper center", title=f"dashed: ±{limit_pct:g} % limit", title_fontsize=7)
+    figure.suptitle(f"Count-rate deviation from each sweep's line, per corner ({csv_path})", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(png_path, dpi=80, metadata={"Software": None})
+    plt.close(figure)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Plot the T-switch leakage-versus-Ron trade from the fit file.")
-    parser.add_argument("fit")
+    parser = argparse.ArgumentParser(
+        description="Plot the T-switch leakage-versus-Ron trade from the fit file (.yaml), "
+                    "or the count-rate deviation from the rate figures (.csv).")
+    parser.add_argument("source", help="tables/tswitch_fit.yaml or doc/rate_figures.csv")
     parser.add_argument("output")
     args = parser.parse_args(argv)
     try:
-        fit = tswitch.read_fit(args.fit)
-    except tswitch.FitError as error:
+        if args.source.endswith(".csv"):
+            rate_error(args.source, args.output)
+        else:
+            tswitch_trade(tswitch.read_fit(args.source), args.output)
+    except (tswitch.FitError, rate_figures.RateError) as error:
         print(f"aalvane.plots: {error}", file=sys.stderr)
         return 1
-    tswitch_trade(fit, args.output)
     return 0
 
 

@@ -23,7 +23,7 @@ TAUS = 20
 # the loaded loop settles into bursts whose IN level alternates by 0.1 mV to 0.5 mV.
 MATCH = 1e-2
 
-# a held tail under the load is this many times longer than any burst before it
+# a held tail is this many times longer than any burst before it
 HELD_BURSTS = 2
 
 # The comparator's switching is seen at an analog time point, and in the bench an event has
@@ -184,6 +184,7 @@ class Train:
             index = short[0] + 1
             raise RateError(f"{name}: event {index} at {seconds(self.starts[index])} follows the one before "
                             f"by {seconds(gaps[index - 1])}, less than the spacing {seconds(self.spacing)}")
+        self.time, self.v_out = time, v_out
         self.burst = np.ones(self.starts.size, dtype=bool)
         self.burst[1:] = gaps > self.spacing * (1 + BURST_TOLERANCE)
 
@@ -200,6 +201,10 @@ class Train:
 
     def __len__(self):
         return self.starts.size
+
+    def out_at(self, first, last=None):
+        """v_out at the starts of events first up to last."""
+        return np.interp(self.starts[first:last], self.time, self.v_out)
 
     def crossing(self, index):
         """The crossing time and v_in there of one burst start."""
@@ -237,16 +242,28 @@ def window_rate(train, first, last):
 
 
 def unloaded_window(train, begin, intervals):
+    """Events over crossings after one event of lead-in.
+
+    Without the load the loop settles within each event, so every event starts a burst of its own.
+    A block that bursts all the same (a slow recharge leaves too little charge per event) is still
+    measured: a train that ends held at the spacing reads its held rate, and any other runs between
+    burst starts over BURSTS bursts at least, because the loop is back at the same state at each.
+    """
     count = len(train) - begin
     if count < 2 + intervals:
         raise TooShort(f"{train.name}: too few events: {count}, and an unloaded window needs "
                         f"{2 + intervals}, a lead-in and {1 + intervals} for {intervals} intervals")
-    inside = begin + 1 + np.flatnonzero(~train.burst[begin + 1:])
-    if inside.size:
-        index = inside[0]
-        raise RateError(f"{train.name}: event {index} at {seconds(train.starts[index])} follows the one before "
-                        f"by the spacing, and an unloaded run has no bursts")
-    return window_rate(train, begin + 1, len(train) - 1)
+    heads = begin + 1 + np.flatnonzero(train.burst[begin + 1:])
+    if heads.size == count - 1:
+        return window_rate(train, begin + 1, len(train) - 1)
+
+    held = held_from(train, begin, intervals)
+    if held is not None:
+        return held
+    if heads.size < 1 + BURSTS or heads[-1] - heads[0] < intervals:
+        raise TooShort(f"{train.name}: it bursts without the load, and after the lead-in {heads.size} burst starts "
+                        f"hold fewer than {BURSTS} bursts or {intervals} intervals")
+    return window_rate(train, heads[0], heads[-1])
 
 
 def loaded_window(train, begin, current, tau_load, cf, cload, bursts, taus, match):
@@ -295,6 +312,12 @@ def unloaded_rate(train, intervals=INTERVALS):
     return unloaded_window(train, 0, intervals)
 
 
+def held_from(train, begin, intervals):
+    """The held rate of a train that ends held at the ceiling from event begin on, or None."""
+    _, head = held_tail(train, train.starts[begin])
+    return held_rate(train, train.starts[begin], intervals) if held_at(train, head, intervals) else None
+
+
 def loaded_rate(train, current, tau_load, cf, cload, bursts=BURSTS, taus=TAUS, match=MATCH):
     """Events over the window of whole bursts, after one burst of lead-in, that ends first and is long enough and matched.
 
@@ -303,8 +326,12 @@ def loaded_rate(train, current, tau_load, cf, cload, bursts=BURSTS, taus=TAUS, m
     with Cload). That
     charge is then credited, N/(T + ΔS/I), as the balance I·T + ΔS = N·Q asks. The loop takes
     some bursts to settle from the ramp into its bursts, so the start is free too, and for the
-    earliest end the earliest start that matches is taken.
+    earliest end the earliest start that matches is taken. A train that ends held at the ceiling
+    (a block whose injector falls behind) reads its held rate.
     """
+    held = held_from(train, 0, INTERVALS)
+    if held is not None:
+        return held
     return loaded_window(train, 0, current, tau_load, cf, cload, bursts, taus, match)[0]
 
 
@@ -314,6 +341,26 @@ def held_tail(train, after):
     loose = np.flatnonzero(train.burst[begin + 1:])
     head = begin + 1 + loose[-1] if loose.size else begin
     return begin, head
+
+
+def held_at(train, head, intervals):
+    """Whether the tail of spacing gaps from event head on is held at the ceiling.
+
+    It needs a lead-in and the intervals of a held rate from head on, and OUT must end higher at the
+    last event start than at the first counted one, because OUT runs away only while the injector
+    falls behind, and every burst of a balanced loop ends with OUT below where it began. The held
+    run itself starts at the burst start at or before head (a train held before a switch stays held
+    after it), and must hold more than HELD_BURSTS times the events of the longest burst before it.
+    """
+    last = len(train) - 1
+    heads = np.flatnonzero(train.burst[:head + 1])
+    sizes = np.diff(heads)
+    if last - head < 1 + intervals:
+        return False
+    if sizes.size and last - heads[-1] + 1 <= HELD_BURSTS * sizes.max():
+        return False
+    out = train.out_at(head + 1)
+    return bool(out[-1] > out[0])
 
 
 def held_rate(train, after, intervals=INTERVALS):
@@ -338,19 +385,12 @@ def segment_rate(train, after, current=None, tau_load=None, cf=None, cload=None,
                  bursts=BURSTS, taus=TAUS, match=MATCH, intervals=INTERVALS):
     """The rate of the events from `after` on, with whether the timing held it at the ceiling.
 
-    A tail of spacing gaps counts as held when it has a lead-in and the intervals a held rate
-    needs, and under the load also holds more than HELD_BURSTS times the events of the longest
-    burst before it, which no burst of the balanced loop does. Otherwise the loaded or unloaded
+    A tail of spacing gaps that held_at takes reads the held rate. Otherwise the loaded or unloaded
     rule runs on the events from `after` on.
     """
     begin, head = held_tail(train, after)
     last = len(train) - 1
-    held = last - head >= 1 + intervals
-    if loaded:
-        earlier = np.flatnonzero(train.burst[:head])
-        sizes = np.diff(np.append(earlier, head))
-        held = held and sizes.size > 0 and last - head + 1 > HELD_BURSTS * sizes.max()
-    if held:
+    if held_at(train, head, intervals):
         return held_rate(train, after, intervals), True
     if begin > last:
         raise RateError(f"{train.name}, after {seconds(after)}: no events")

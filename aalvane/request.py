@@ -9,8 +9,8 @@ import sys
 import yaml
 
 from aalvane import laws
-from aalvane.devices import NUMBER, DeviceListError, si_value
 from aalvane.files import read_text
+from aalvane.units import PREFIXES, SPICE_NUMBER, UnitError, si_value
 
 FIELDS = ("name", "least_current", "greatest_current", "count_window", "supply", "count_rate_ceiling", "input_load")
 
@@ -47,9 +47,6 @@ SUPPLY_TOLERANCE = 1e-3
 SLACK = 1e-9
 
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
-
-PREFIXES = ((1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "µ"),
-            (1e-9, "n"), (1e-12, "p"), (1e-15, "f"), (1e-18, "a"))
 
 
 class RequestError(ValueError):
@@ -93,9 +90,11 @@ def engineering(value, unit):
     # windows read in seconds, never kiloseconds
     if unit == "s" and abs(value) >= 1:
         return f"{value:.6g} s"
-    for scale, prefix in PREFIXES:
+    # giga at the most
+    for exponent in range(9, min(PREFIXES) - 1, -3):
+        scale = 10.0 ** exponent
         if abs(value) >= scale * (1 - SLACK):
-            return f"{value / scale:.6g} {prefix}{unit}"
+            return f"{value / scale:.6g} {PREFIXES[exponent]}{unit}"
     return f"{value:.6g} {unit}"
 
 
@@ -109,9 +108,9 @@ def said(field, raw, value=None):
 def figure(field, raw):
     try:
         return si_value(raw, field)
-    except DeviceListError:
+    except UnitError:
         pass
-    numeric = isinstance(raw, float) or (isinstance(raw, str) and NUMBER.match(raw))
+    numeric = isinstance(raw, float) or (isinstance(raw, str) and SPICE_NUMBER.match(raw))
     problem = "is not a finite number" if numeric else "is not a number"
     raise RequestError(f"{said(field, raw)} {problem}")
 

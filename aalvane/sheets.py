@@ -8,42 +8,11 @@ import os
 import re
 import tomllib
 
+from aalvane import units
 from aalvane.files import read_text, write_text
-
-# name suffix: SI unit, SI value of one named unit, printed unit
-UNITS = {
-    "fa": ("A", 1e-15, "fA"),
-    "pa": ("A", 1e-12, "pA"),
-    "na": ("A", 1e-9, "nA"),
-    "ua": ("A", 1e-6, "µA"),
-    "fc": ("C", 1e-15, "fC"),
-    "pc": ("C", 1e-12, "pC"),
-    "mv": ("V", 1e-3, "mV"),
-    "v": ("V", 1.0, "V"),
-    "ns": ("s", 1e-9, "ns"),
-    "us": ("s", 1e-6, "µs"),
-    "mhz": ("Hz", 1e6, "MHz"),
-    "khz": ("Hz", 1e3, "kHz"),
-    "ff": ("F", 1e-15, "fF"),
-    "pf": ("F", 1e-12, "pF"),
-    "um2": ("m²", 1e-12, "µm²"),
-    "db": ("dB", 1.0, "dB"),
-    "deg": ("deg", 1.0, "deg"),
-    "pct": ("%", 1.0, "%"),
-    "kohm": ("Ω", 1e3, "kΩ"),
-}
-
-# A prefix on m² would read as a prefix on the metre, so areas and the
-# dimensionless units are printed without one.
-PREFIXED = {"A", "C", "V", "s", "Hz", "F", "Ω"}
-PREFIXES = {
-    -18: "a", -15: "f", -12: "p", -9: "n", -6: "µ", -3: "m",
-    0: "", 3: "k", 6: "M", 9: "G", 12: "T",
-}
+from aalvane.units import NUMBER, engineering, real, significant
 
 COLUMNS = ("figure", "value_si", "si_unit", "value", "unit", "equation", "corner", "note")
-FIGURE = re.compile(r"^[A-Za-z][A-Za-z0-9_]*\.[A-Za-z][A-Za-z0-9_]*$")
-NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
 # Both columns carry 4 significant digits, so each may be off by half a
 # unit in the fourth digit and they can disagree by up to 1e-3.
@@ -63,56 +32,22 @@ class Prediction:
     note: str = ""
 
 
+# figure units, failing with SheetError
+
 def unit_of(figure):
-    """Returns (SI unit, factor, printed unit) from the figure's name suffix."""
-    if not isinstance(figure, str) or not FIGURE.match(figure):
-        raise SheetError(f"figure {figure!r}: not a name of the form BENCH.NAME")
-    name = figure.split(".", 1)[1]
-    if "_" not in name:
-        raise SheetError(f"figure {figure}: the name has no unit suffix")
-    suffix = name.rsplit("_", 1)[1]
-    if suffix not in UNITS:
-        raise SheetError(f"figure {figure}: unknown unit suffix '_{suffix}'")
-    return UNITS[suffix]
-
-
-def real(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SheetError(f"{where}: not a finite number: {value!r}")
-    return float(value)
+    return units.unit_of(figure, SheetError)
 
 
 def to_named(figure, si_value):
-    factor = unit_of(figure)[1]
-    return float(f"{real(si_value, figure) / factor:.12g}")
+    return units.to_named(figure, si_value, SheetError)
 
 
 def from_named(figure, value):
-    factor = unit_of(figure)[1]
-    return float(f"{real(value, figure) * factor:.12g}")
+    return units.from_named(figure, value, SheetError)
 
 
-# number formats
-
-def significant(value):
-    """Four significant digits, written out in full between 1e-3 and 1e6."""
-    rounded = float(f"{value:.4g}")
-    if rounded == 0:
-        return "0"
-    if 1e-3 <= abs(rounded) < 1e6:
-        return f"{rounded:f}".rstrip("0").rstrip(".")
-    return f"{rounded:.4g}"
-
-
-def engineering(value, unit):
-    if unit not in PREFIXED:
-        return f"{significant(value)} {unit}"
-    rounded = float(f"{value:.4g}")
-    if rounded == 0:
-        return f"0 {unit}"
-    exponent = 3 * (int(f"{rounded:e}".split("e")[1]) // 3)
-    exponent = min(max(exponent, min(PREFIXES)), max(PREFIXES))
-    return f"{rounded / 10 ** exponent:.4g} {PREFIXES[exponent]}{unit}"
+def signoff_unit(figure):
+    return units.signoff_unit(figure, SheetError)
 
 
 # checks before writing
@@ -134,7 +69,7 @@ def check_prediction(prediction):
         raise SheetError(f"not a Prediction: {prediction!r}")
     figure = prediction.figure
     unit_of(figure)
-    real(prediction.value, f"figure {figure}, value")
+    real(prediction.value, f"figure {figure}, value", SheetError)
     if not line_text(prediction.equation, f"figure {figure}, equation").strip():
         raise SheetError(f"figure {figure}: the equation is empty")
     line_text(prediction.corner, f"figure {figure}, corner")
@@ -389,11 +324,6 @@ class Measurement:
     value: float    # SI
     netlist: str    # as values.csv gives it, empty for a value from a log
     source: str
-
-
-def signoff_unit(figure):
-    """The unit as the limits file spells it in ASCII (uA, um2, kohm)."""
-    return unit_of(figure)[2].replace("µ", "u").replace("²", "2").replace("Ω", "ohm")
 
 
 def read_values(path, setup):

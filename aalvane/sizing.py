@@ -14,7 +14,7 @@ import sympy
 from scipy.optimize import brentq
 
 from aalvane import devicetable, laws, rate, sheets, tswitch
-from aalvane.devices import check, cmim_capacitance, write_json
+from aalvane.devices import LIMITS, check, cmim_capacitance, write_json
 from aalvane.files import write_text
 from aalvane.request import RequestError, read_request
 
@@ -150,6 +150,22 @@ def fingered(width, fingers=None):
 def mos(name, kind, terminals, width, length, fingers, group):
     return {"name": name, "kind": kind, "terminals": terminals, "w": width, "l": length,
             "fingers": fingers, "multiplier": 1, "group": group}
+
+
+def series_stack(name, kind, terminals, width, length, fingers, group):
+    """One long switch as devices in series under one gate, each no longer than the kit's PCell allows.
+
+    The first device keeps the name and the drain, the last one the source, and the nets between them
+    are NAME_S1, NAME_S2 and so on.
+    """
+    longest = LIMITS[kind]["l"][1]
+    count = max(1, math.ceil(length / longest - 1e-9))
+    each = on_grid(length / count)
+    nodes = [terminals["d"]] + [f"{name}_S{index}" for index in range(1, count)] + [terminals["s"]]
+    return [mos(name if index == 0 else f"{name}_{index + 1}", kind,
+                {"d": nodes[index], "g": terminals["g"], "s": nodes[index + 1], "b": terminals["b"]},
+                width, each, fingers, group)
+            for index in range(count)]
 
 
 def unit_capacitance():
@@ -403,6 +419,23 @@ def least_leaky(fit, target):
     return best
 
 
+def recharge_length(fit, width, cref, settle):
+    """The least length on the grid at which a switch of this width settles Cref in 7·Ron·Cref ≥ settle at tt."""
+    lengths = sorted(float(key) for key in fit["devices"][SWITCH_DEVICE]["ron_typical"]["by_length"])
+
+    def excess(log_length):
+        ron = tswitch.predict_typical_ron(fit, SWITCH_DEVICE, width, 10 ** log_length)
+        return math.log10(laws.RECHARGE_TAUS * ron * cref / settle)
+
+    low, high = math.log10(lengths[0]), math.log10(lengths[-1])
+    if excess(high) < 0:
+        raise SizingError(f"no fitted length up to {lengths[-1] * 1e6:g} µm settles {cref * 1e15:.0f} fF "
+                          f"as slowly as {settle * 1e9:.0f} ns at w = {width * 1e6:g} µm")
+    if excess(low) >= 0:
+        return lengths[0]
+    return on_grid(10 ** brentq(excess, low, high, xtol=1e-12))
+
+
 def size_switches(sizing, fit, gm1):
     request = sizing.request
     cref, qref, cf = sizing.value("cref"), sizing.value("qref"), sizing.value("cf")
@@ -448,9 +481,17 @@ def size_switches(sizing, fit, gm1):
         raise SizingError(str(error)) from None
     sizing.note("recharge", settle_time, "s", f"7·Ron·Cref of the tie and the low switch, within {idle * 1e9:.1f} ns idle")
 
+    # how far the recharge switch MLOW is from a settling that fills the 1 uA event period
+    strong_w, strong_fingers = fingered(2 * width)
+    period = qref / RATE_CURRENTS[-1]
+    mlow_ron = tswitch.predict_typical_ron(fit, SWITCH_DEVICE, strong_w, length)
+    sizing.note("recharge_tt", laws.RECHARGE_TAUS * mlow_ron * cref, "s",
+                f"7·Ron·Cref of MLOW alone at tt, 27 °C, against the 1 µA period of {period * 1e9:.0f} ns")
+    sizing.note("slow_recharge_l", recharge_length(fit, strong_w, cref, period), "m",
+                "the least MLOW length whose 7·Ron·Cref at tt exceeds the 1 µA period, the same width")
+
     tie_w, _ = fingered(max(SWITCH_WIDTHS[0], width / 2), 1)
     series_w, series_fingers = fingered(width)
-    strong_w, strong_fingers = fingered(2 * width)
     n, p = "sg13_hv_nmos", "sg13_hv_pmos"
     sizing.devices["tswitch"] = {"ports": ["A", "B", "VCM", "EN", "VDD", "VSS"], "devices": [
         # series pair and tie
@@ -481,7 +522,7 @@ def size_integrator(sizing, cref_units, cf_units, length, strong_w, strong_finge
 
             # top-plate tie and bottom-plate switches
             mos("MTIE", n, {"d": "TOP", "g": "INJ_TIE", "s": "VCM", "b": "VSS"}, strong_w, length, strong_fingers, "injector"),
-            mos("MLOW", n, {"d": "BOTTOM", "g": "HIGH_B", "s": "VREFL", "b": "VSS"}, strong_w, length, strong_fingers, "injector"),
+            *series_stack("MLOW", n, {"d": "BOTTOM", "g": "HIGH_B", "s": "VREFL", "b": "VSS"}, strong_w, length, strong_fingers, "injector"),
             mos("MHIGH", n, {"d": "BOTTOM", "g": "INJ_HIGH", "s": "VREFH", "b": "VSS"}, strong_w, length, strong_fingers, "injector"),
 
             # complement of INJ_HIGH

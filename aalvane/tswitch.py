@@ -1,6 +1,7 @@
 """T-switch devices: ngspice sweeps of on-resistance and off-state leakage, and the fit between them."""
 
 import argparse
+import bisect
 import math
 import shutil
 import sys
@@ -17,6 +18,9 @@ from aalvane.files import read_text, write_text
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 WIDTHS = (1e-6, 2e-6, 4e-6, 8e-6, 16e-6)
 LENGTHS = (0.45e-6, 0.5e-6, 0.75e-6, 1e-6, 2e-6)
+
+# Ron at tt, 27 C, on to the long devices that a slow recharge switch would need (up to 100 kohm and more)
+TYPICAL_LENGTHS = LENGTHS + (5e-6, 10e-6, 20e-6, 50e-6, 100e-6, 200e-6)
 TEMPERATURES = (27, 85)
 
 VDD = 3.3
@@ -115,10 +119,29 @@ def sweep_decks(device, corner, temp):
     ]
 
 
+def typical_deck(device):
+    """On-resistance at tt and 27 C over the long lengths as well."""
+    lines = [f"Vdd vdd 0 {VDD:g}", f"Vcm vcm 0 {VCM:g}"]
+    control, expect = ["op"], []
+    for length in TYPICAL_LENGTHS:
+        for width in WIDTHS:
+            name = tag(width, length)
+            lines += on_lines(device, width, length)
+            control += [f"let ron_{name} = {RON_VDS:g}/abs(i(vron_{name}))", f"print ron_{name}"]
+            expect.append(f"ron_{name}")
+    short = device.split("_")[-1]
+    return spice.Deck(name=f"{short}_on_typical", title=f"On-resistance of {device} at tt, 27 C, long devices included",
+                      circuit="\n".join(lines), control="\n".join(control), corner="tt", temp=27, expect=tuple(expect))
+
+
 def sweep(folder, jobs=None):
-    """Runs every device at every process corner and temperature; returns figures[device][corner][temp][kind][(w, l)]."""
+    """Runs every device at every process corner and temperature; returns figures[device][corner][temp][kind][(w, l)].
+
+    figures[device]["typical"] holds Ron at tt and 27 C over TYPICAL_LENGTHS.
+    """
     decks = [deck for device in DEVICES for corner in spice.PROCESS_CORNERS for temp in TEMPERATURES
              for deck in sweep_decks(device, corner, temp)]
+    decks += [typical_deck(device) for device in DEVICES]
     results = spice.run(decks, folder, jobs)
     figures = {}
     for device in DEVICES:
@@ -129,6 +152,8 @@ def sweep(folder, jobs=None):
                 entry = figures.setdefault(device, {}).setdefault(corner, {}).setdefault(temp, {})
                 for kind in ("ron",) + tuple(KINDS):
                     entry[kind] = {(w, l): values[f"{kind}_{tag(w, l)}"] for l in LENGTHS for w in WIDTHS}
+        values = results[f"{short}_on_typical"].values
+        figures[device]["typical"] = {(w, l): values[f"ron_{tag(w, l)}"] for l in TYPICAL_LENGTHS for w in WIDTHS}
     return figures
 
 
@@ -162,6 +187,12 @@ def significant(value, digits=4):
 
 
 def build_fit(figures):
+    """The fit, made from the figures rounded as the table prints them.
+
+    A coefficient's sixth digit followed the last digits of ngspice's figures, and it came out 1e-7
+    apart on two machines with the same numpy and scipy. signoff's rebuilt check compares the text,
+    so the fit is made from the printed points.
+    """
     fit = {
         "kit": spice.KIT,
         "bias": {"vdd": VDD, "vcm": VCM, "ron_vds": RON_VDS, "off_vds": OFF_VDS, "swing": list(SWING)},
@@ -178,7 +209,7 @@ def build_fit(figures):
         ron = worst(figures, device, 85, "ron", max)
         entry = {"ron": {"temp": 85, "corners": sorted({corner for corner, _ in ron.values()}), "by_length": {}}, "leakage": {}}
         for length in LENGTHS:
-            points = [ron[(w, length)][1] for w in WIDTHS]
+            points = [significant(ron[(w, length)][1]) for w in WIDTHS]
             coefficients, residual = fit_log([w / 1e-6 for w in WIDTHS], points)
             entry["ron"]["by_length"][significant(length)] = {
                 "c": [significant(c, 6) for c in coefficients], "residual": significant(residual, 2),
@@ -190,13 +221,21 @@ def build_fit(figures):
                 leak = worst(figures, device, temp, kind, max)
                 block = {"corners": sorted({corner for corner, _ in leak.values()}), "by_length": {}}
                 for length in LENGTHS:
-                    points = [leak[(w, length)][1] for w in WIDTHS]
-                    coefficients, residual = fit_log([ron[(w, length)][1] / 1e3 for w in WIDTHS], points)
+                    points = [significant(leak[(w, length)][1]) for w in WIDTHS]
+                    coefficients, residual = fit_log([significant(ron[(w, length)][1]) / 1e3 for w in WIDTHS], points)
                     block["by_length"][significant(length)] = {
                         "c": [significant(c, 6) for c in coefficients], "residual": significant(residual, 2),
                         "points": [significant(p) for p in points],
                     }
                 entry["leakage"][kind][temp] = block
+        entry["ron_typical"] = {"temp": 27, "corners": ["tt"], "by_length": {}}
+        for length in TYPICAL_LENGTHS:
+            points = [significant(figures[device]["typical"][(w, length)]) for w in WIDTHS]
+            coefficients, residual = fit_log([w / 1e-6 for w in WIDTHS], points)
+            entry["ron_typical"]["by_length"][significant(length)] = {
+                "c": [significant(c, 6) for c in coefficients], "residual": significant(residual, 2),
+                "points": [significant(p) for p in points],
+            }
         fit["devices"][device] = entry
     return fit
 
@@ -237,6 +276,29 @@ def predict_ron(fit, device, width, length):
         raise FitError(f"{device}: width must be positive, not {width!r}")
     entry = length_entry(fit["devices"][device]["ron"], device, length)
     return 10 ** quadratic(math.log10(width / 1e-6), *entry["c"])
+
+
+def predict_typical_ron(fit, device, width, length):
+    """Ron in ohms at tt and 27 C, interpolated as a power of the length between the two nearest fitted lengths."""
+    if device not in fit["devices"]:
+        raise FitError(f"device {device!r} has no fit")
+    if "ron_typical" not in fit["devices"][device]:
+        raise FitError(f"{device}: the fit holds no Ron at tt")
+    if not width > 0 or not length > 0:
+        raise FitError(f"{device}: width and length must be positive, not {width!r} and {length!r}")
+    block = fit["devices"][device]["ron_typical"]["by_length"]
+    lengths = sorted(float(key) for key in block)
+    if not lengths[0] * (1 - 1e-9) <= length <= lengths[-1] * (1 + 1e-9):
+        raise FitError(f"{device}: l = {length:g} m lies outside the fitted {lengths[0]:g} m to {lengths[-1]:g} m at tt")
+
+    def at(fitted):
+        entry = next(entry for key, entry in block.items() if math.isclose(float(key), fitted, rel_tol=1e-9))
+        return quadratic(math.log10(width / 1e-6), *entry["c"])
+
+    upper = min(max(1, bisect.bisect_left(lengths, length)), len(lengths) - 1)
+    short, long = lengths[upper - 1], lengths[upper]
+    share = math.log10(length / short) / math.log10(long / short)
+    return 10 ** (at(short) + share * (at(long) - at(short)))
 
 
 def predict_leakage(fit, device, kind, temp, ron, length):

@@ -6,7 +6,11 @@ import resource
 import subprocess
 import sys
 
+import numpy as np
+
 from aalvane import rate
+from aalvane.devices import DeviceListError
+from aalvane.netlist import merge_parallel
 from aalvane.spice import FAILURE
 
 # reset falls, then the detector joins
@@ -176,6 +180,12 @@ def point(template, values, header, cells, folder, current, loaded, stretch=None
                 raise
 
 
+def inside_bursts(values, train, current, loaded, stretch, retries):
+    """The events of the current's own window that follow the one before by the spacing; none without the load."""
+    _, _, tswitch = plan(values, current, loaded, stretch, LONGER ** retries)
+    return int(np.count_nonzero(~train.burst[train.starts < tswitch]))
+
+
 def measure(template, header, cells, folder):
     values = parameters(template)
     sweeps = {False: [], True: []}
@@ -191,6 +201,7 @@ def measure(template, header, cells, folder):
             trains.append(whole)
             printed += [f"rate_{tag(current)}_{sweep}_khz = {value / 1e3:.9g}",
                         f"events_{tag(current)}_{sweep} = {len(whole)}",
+                        f"bursting_{tag(current)}_{sweep} = {inside_bursts(values, whole, current, loaded, extra, retries)}",
                         f"retries_{tag(current)}_{sweep} = {retries}",
                         f"cpu_{tag(current)}_{sweep}_s = {cpu:.2f}"]
             if loaded and current == rate.CURRENTS[0]:
@@ -235,8 +246,31 @@ def main(argv=None):
         raise BenchError(f"can't read {error.filename}") from None
     if re.search(r"@[a-z][a-z0-9_]*@", template):
         raise BenchError(f"{argv[0]} still holds template fields; give the filled copy")
-    for line in measure(template, os.path.abspath(header), os.path.abspath(netlist), folder):
+    cells = merged_cells(netlist, header, folder)
+    for line in measure(template, os.path.abspath(header), cells, folder):
         print(line)
+
+
+def merged_cells(netlist, header, folder):
+    """The extracted netlist with its fingers and capacitor units merged, written into the run's folder.
+
+    This halves the transistors that ngspice evaluates at each time point. A merged set shares one
+    mismatch draw, so a header with mismatch models is refused.
+    """
+    try:
+        with open(header) as handle:
+            if "mismatch" in handle.read().lower():
+                raise BenchError(f"{header} loads mismatch models, and merged fingers would share one draw")
+        with open(netlist) as handle:
+            text = merge_parallel(handle.read())
+    except OSError as error:
+        raise BenchError(f"can't read {error.filename}") from None
+    except DeviceListError as error:
+        raise BenchError(f"{netlist}: {error}") from None
+    path = os.path.join(os.path.abspath(folder), "cells_merged.spice")
+    with open(path, "w") as out:
+        out.write(text)
+    return path
 
 
 if __name__ == "__main__":

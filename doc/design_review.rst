@@ -58,7 +58,9 @@ Findings on the first plan
      - high
      - The planted fault slows the recharge switch instead. Its shortfall grows as the idle
        time shrinks, so the count rate bends.
-     - Not built yet: the injection_switch_slow fault entry on spec:linearity.
+     - The injection_switch_slow fault entry on spec:linearity in `signoff run` of both
+       variants, and the sensitivity runs of study/recharge_switch.py (doc/integrator.rst,
+       section "Slow recharge switch").
    * - R5
      - Rows are simulated on the netlist extracted from the GDS. A fault planted in the
        netlist writer alone never reaches the GDS, so the row is unchanged and LVS fails
@@ -269,8 +271,10 @@ note of these changes, and checked them with an event-level numpy model of the l
      - high
      - The loaded windows lost their slack and tight match (C2), and a loaded run is planned
        as its lead-in burst, 20·τload and an end burst (4·τload for the two bursts). The
-       fault's entry still runs the whole bench.
-     - The CPU time of .ci/run in each closing note. The fault is not planted yet.
+       fault's entry still runs the whole bench. The bench now merges the extracted
+       netlist's parallel fingers and capacitor units, which halves the CPU time (D3 below).
+     - The CPU time of .ci/run in each closing note, and the CPU time per run that the bench
+       prints.
    * - C2
      - A match of 0.02 % of I·T between the two ends of a loaded window asks IN to repeat
        within 20 µV, but IN at burst starts alternates by 0.1 mV to 0.5 mV and may change
@@ -291,7 +295,10 @@ note of these changes, and checked them with an event-level numpy model of the l
      - For the fault's issue: a second entry that compares the charge of a burst's second
        event with its first at 10 nA with the load, which the model moves by −7 % and −29 %
        under the fault against −0.1 % and −0.2 % clean.
-     - Not built yet: the injection_switch_slow fault and its second entry.
+     - The fault is planted, and the linearity row catches it in both variants through the
+       loaded sweep, as the review expected, so the second entry was not built. At tt the
+       beam-loss unloaded sweep reads straighter under the fault (0.284 % against 0.322 %),
+       and its loaded sweep reads 1.30 % (study/recharge_switch.py).
    * - C4
      - The linearity_2u6 prediction takes Qref = Cref·Vref, but the extracted area monitor
        moves 227.5 fC per event, so 2.6 µA asks 11.4 MHz of its 10 MHz ceiling, not 13 MHz,
@@ -305,9 +312,10 @@ note of these changes, and checked them with an event-level numpy model of the l
      - The linearity law misses the area monitor's curvature: the charge grows 0.64 % from
        100 nA to 1 µA against the law's 0.45 %, so 0.360 % is measured against 0.276 %.
      - medium
-     - Listed as aalvane:miss:agreement_area_monitor_rate_linearity_pct. The ramp error acts
-       on all of TOP's capacitance and OUT couples onto TOP during the dump, and neither is
-       in the law.
+     - The ramp error acts on all of TOP's capacitance and OUT couples onto TOP during the
+       dump, and neither is in the law. It was listed as
+       aalvane:miss:agreement_area_monitor_rate_linearity_pct until the merged bench read
+       0.305 % (D3).
      - tests/test_fixed_rate.py holds the sense of the growth against a fixed-rate transient
        of the extracted beam-loss block.
    * - C6
@@ -318,3 +326,97 @@ note of these changes, and checked them with an event-level numpy model of the l
      - The run goes on for 24 spacings after the switch.
      - The 2.6 µA points of every corner read held in the sign-off runs.
 
+
+Review of the slow recharge fault and the merged bench
+------------------------------------------------------
+
+The slow recharge fault was planted as the issue defines it: MLOW takes the least length whose
+7·Ron·Cref at tt exceeds the 1 µA period, with Ron from the T-switch fit, which holds Ron with
+the source at VCM. The kit's PCell stops at 10 µm, so the sizing draws a long MLOW as a stack
+of equal devices in series under one gate. To fit the fault into the CI budget the rate bench
+merges the extracted netlist's identical parallel devices before it simulates, and an
+unloaded train that bursts or is held at the ceiling is now measured instead of refused. One
+review read only the requirements, the plan and a note of these changes, and checked them
+with its own ngspice decks of single devices and stacks and with numpy models (no run of the
+extracted block). Its six cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The fault's length follows the fit's bias, not MLOW's. With the source at VREFL
+       (0.5 V) the stack's Ron is 85.1 kΩ, not 143 kΩ, and the stack's own channel
+       capacitance (0.38 pF and 1.66 pF, 8.3·Cref in the area monitor) slows it. In the
+       review's transient of the recharge path the planted stack settles to e⁻⁷ in 738 ns
+       against the 1 µs period in the beam-loss channel (only ss at 85 °C exceeds it), and
+       in 691 ns against 200 ns in the area monitor. The law's shortfall figures describe an
+       ideal resistor, not the planted device.
+     - high
+     - Kept as defined, because the fault's definition is the issue's and the plan's. The
+       sensitivity table gives the row's figure against MLOW's length at tt, so the length
+       at which the row starts to catch a slow switch is read from simulation of the
+       extracted block, not from the law. The law's shortfall stays beside it as the law's.
+     - study/recharge_switch.py and its table in doc/integrator.rst. No bench of the
+       recharge path's own settling was written.
+   * - D2
+     - The first rule for a bursty unloaded train took any window between two burst starts,
+       so bursts of 2 and 3 events alternating could read one burst, −11 % or +9 %. A single
+       long burst at the end of a run could be taken as held.
+     - medium
+     - A bursty unloaded window must hold three bursts at least, as under the load. A tail
+       counts as held only when OUT ends higher at its last event start than at its first
+       counted one. OUT runs away only while the injector falls behind, and every burst of a
+       balanced loop ends with OUT below where it began. A strict rise at every event was
+       tried first and failed the area monitor's faulted 300 nA run, where OUT dips 3 mV at
+       the first gap and then runs to the rail. The same rule now serves a loaded run that is
+       held. The bench prints bursting_CURRENT_SWEEP, the events of each run's own window that
+       follow the one before by the spacing.
+     - tests/test_rate.py: a bursty unloaded train over whole bursts, too few bursts, a held
+       unloaded and a held loaded train, a train held from its first event, a long burst
+       whose OUT falls, and the held rule against the longest burst in both orders.
+   * - D3
+     - The merge is exact, so the 0.052 % that it moved the area monitor's unloaded 1 µA rate
+       (its linearity from 0.360 % to 0.305 %) is the solver's error at ngspice's default
+       tolerances.
+     - medium
+     - study/rate_accuracy.py runs the unloaded sweep at tt on both netlists at the default
+       tolerances and at reltol = 1e-4 with a fifth of the step. At the tight tolerances the
+       two netlists agree within 0.01 % at every current, and the area monitor's figure is
+       0.394 % (merged) and 0.392 % (whole). At the bench's tolerances it reads 0.305 % and
+       0.352 %. reltol = 1e-4 alone gives 0.388 % and costs 1.5 times the CPU. The beam-loss
+       channel reads 0.322 % merged at both tolerances. The bench keeps the default
+       tolerance, because 1.5 times its cost does not fit the budget with the fault, and the
+       error is under a tenth of the 1 % limit. The loaded 1 µA rate of the area monitor
+       moves by 0.34 % with reltol (4430.4 kHz to 4415.4 kHz), between its two burst regimes
+       (aalvane:miss:rate_tstep_area_monitor). Note that the area monitor's linearity now
+       agrees with its prediction (0.305 % against 0.276 %), so its listed agreement miss was
+       removed, but the converged figure of about 0.39 % would stand 29 % from it. The
+       agreement rests on the solver's error, and the law's missing TOP wiring (C5) still
+       stands.
+     - study/rate_accuracy.py; tests/test_netlist.py (sets that differ are kept apart, swapped
+       ends merge, garbled devices fail) and tests/test_rate_bench.py (the merged and whole
+       netlists give the same 300 nA rate within 0.05 %, mismatch headers refused).
+   * - D4
+     - The fault runs the whole bench again at seven corners, and the CI budget was not shown.
+     - medium
+     - The CPU time per run is printed by the bench and summed per variant in the closing
+       note.
+     - The CPU time of .ci/run in the closing note.
+   * - D5
+     - Fitting from the printed points may not make the fit's text reproducible if the solver
+       itself differs between machines.
+     - low
+     - Kept. The rebuilt check still compares the text, so a difference fails CI loudly.
+     - signoff's rebuilt check in every run.
+   * - D6
+     - No fault figures were given per variant, sweep or corner.
+     - low
+     - The sign-off report's fault figures and the sensitivity runs are given in
+       doc/integrator.rst.
+     - doc/integrator.rst, section "Slow recharge switch".

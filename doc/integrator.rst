@@ -314,12 +314,27 @@ Events inside a burst start on the lock and take their digital times. The window
   first is taken.
 - At 2.6 µA both requests ask more than their ceiling, the timing holds the events at the
   spacing, and OUT runs away. The held train is counted from its digital starts after one
-  event of lead-in. Under the load it must hold more than twice the events of the longest
-  burst before it, so that it cannot be an ordinary burst.
+  event of lead-in. It must hold more than twice the events of the longest burst before it,
+  and OUT must end higher at its last event start than at its first counted one, so that it
+  cannot be an ordinary burst, which always ends with OUT below where it began.
+- A block that falls behind below the ceiling is measured by the same rules. A run that ends
+  held reads its held rate with or without the load, and an unloaded run that bursts is
+  counted between burst starts over three bursts at least. The clean block never does either,
+  and each run prints bursting_CURRENT_SWEEP, the events of its own window that follow the
+  one before by the spacing, which is 0 in every clean unloaded run.
 
 tstep is a twentieth of the ramp between two events, Qref/(20·I), and the edges bring their
 own breakpoints. A run that proves too short for its window is run again 1.5 times longer,
 at most twice. A rate of zero or below fails the run.
+
+The extractor writes every finger and every capacitor unit as a device of its own, 102
+transistors and 51 cap_cmim units in the beam-loss block. Before its runs the bench merges
+each set of identical devices between the same nets into one instance with the set's
+multiplier (netlist.merge_parallel), and a drain and source may swap within a set when their
+areas and perimeters swap with them. That leaves 55 devices, and the loaded 1 µA transient
+at tt took 49 s in place of 99 s. The merge is exact (the kit's subcircuits pass m to the
+model), but the solver then takes other time steps. A merged set shares one mismatch draw,
+so the bench refuses a models header with mismatch libraries.
 
 The bench prints the rate and deviation at every current, and these figures:
 
@@ -509,21 +524,195 @@ tests/test_rate_bench.py runs that point on a fresh extraction and holds it with
 the same formula with the netlist's Cf and its IN–OUT wiring, and holds the charge per event
 at 1 µA without the load within 2 % of (Cref + wiring)·Vref from the netlist.
 
-tstep was checked at the loaded 1 µA point at tt (study/rate_tstep.py). The beam-loss
-channel reads 969.567 kHz at tstep = 50 ns and 969.650 kHz at 10 ns, 0.0085 % apart. The area
-monitor reads 4428.92 kHz at 10 ns and 4426.42 kHz at 2 ns, 0.056 % apart, just outside the
-0.05 % asked. The two runs settled into bursts of five and of four events, two regimes in
-which IN sits 0.45 mV apart at the burst starts, and Q = Cref·(Vref − ΔV_IN) moves by that
-share. Within one regime, 10 ns against 5 ns and 2 ns against 1 ns agree within 0.004 %. The
-miss stands in signoff/pending.
+tstep was checked at the loaded 1 µA point at tt on the merged netlist (study/rate_tstep.py).
+The beam-loss channel reads 969.346 kHz at tstep = 50 ns and 969.417 kHz at 10 ns, 0.0073 %
+apart. The area monitor reads 4430.44 kHz at 10 ns and 4418.73 kHz at 2 ns, 0.26 % apart
+against the 0.05 % asked. The two runs settle into bursts of five and of four events, two
+stable regimes of the loaded loop in which IN sits apart at the burst starts, and
+Q = Cref·(Vref − ΔV_IN) moves with it. The miss stands in signoff/pending.
 
-Cost. On two cores the rate bench took, per corner, 48 s to 64 s of CPU for the unloaded
-sweep and 144 s to 187 s for the loaded one in the beam-loss channel (54 to 59 and 200 to 241
-events), and 39 s to 48 s and 90 s to 133 s in the area monitor (48 to 54 and 128 to 137
-events). The loaded 1 µA run is the costly one: 144 events and 93 s at tt in the beam-loss
-channel. An event costs about 0.6 s. Of the 164 time points of one unloaded 1 µA period at tt
-(beam-loss), 137 fall inside the 183 ns event, where each of the six 1 ns control edges
-restarts the step from a few picoseconds, and 25 on the ramp.
+The solver's own error was measured with study/rate_accuracy.py at tt, on the merged and
+the whole netlist, at ngspice's default tolerances and at reltol = 1e-4 with a fifth of the
+step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - Default, merged
+     - Default, whole
+     - Tight, merged
+     - Tight, whole
+   * - Beam-loss, unloaded
+     - 0.322 %
+     - 0.317 %
+     - 0.322 %
+     - 0.323 %
+   * - Area monitor, unloaded
+     - 0.305 %
+     - 0.352 %
+     - 0.394 %
+     - 0.392 %
+
+At the tight tolerances the two netlists agree within 0.01 % in every rate, so the merge is
+exact and the spread at the default tolerances is the solver's. The area monitor's unloaded
+figure reads up to 0.09 % low at the bench's tolerances. reltol = 1e-4 alone gives 0.388 %
+at 1.5 times the CPU, which the budget with the slow-switch fault does not hold, and the
+error is under a tenth of the 1 % limit, so the bench keeps the default. With reltol = 1e-4
+the area monitor's loaded 1 µA run lands in the four-event regime (4415.42 kHz against
+4430.44 kHz) and its loaded figure reads 0.351 % in place of 0.140 %. The beam-loss loaded
+figure reads 0.107 % and 0.085 %.
+
+Slow recharge switch
+~~~~~~~~~~~~~~~~~~~~
+
+The requirements' injection fault slows the recharge switch MLOW, the bottom-plate switch to
+VREFL. A slow dump switch would take the same share of Qref in every event, a gain error that
+the line absorbs. A slow recharge switch leaves the bottom plate short of VREFL by a share
+that grows as the time between events shrinks, so Qref falls as the rate rises. The law
+(``RECHARGE_SHORTFALL`` in doc/laws.rst) gives that share as exp(−t/(Ron·Cref)), with
+t = spacing − t_step − t_dump from the end of one dump step to the start of the next.
+
+tests/faults/injection_switch_slow.patch gives MLOW the sizing's slow_recharge_l, the least
+length whose 7·Ron·Cref at tt exceeds the 1 µA period Qref/1 µA, at its own width. Ron comes
+from the ron_typical block of the T-switch fit (tt, 27 °C, source at VCM, lengths up to
+200 µm), interpolated as a power of the length. The kit's PCell stops at 10 µm, so the sizing
+draws a long MLOW as a stack of equal devices in series under one gate (sizing.series_stack):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - MLOW as sized
+     - Under the fault
+     - 7·Ron·Cref against the period
+     - Shortfall, events evenly spaced
+     - Shortfall at the ceiling spacing
+   * - Beam-loss
+     - 2 µm / 0.5 µm
+     - 42.46 µm, five devices of 8.5 µm
+     - 999.8 ns against 999.6 ns
+     - 0.30 %
+     - 9.8 %
+   * - Area monitor
+     - 4.1 µm / 0.45 µm
+     - 90.99 µm, ten devices of 9.1 µm
+     - 199.9 ns against 199.9 ns
+     - 0.89 %
+     - 29 %
+
+The law's figures describe an ideal resistor. The design review (finding D1) ran the recharge
+path with the planted stacks: with the source at VREFL the stack's Ron is 85 kΩ, and its own
+channel capacitance (0.38 pF and 1.66 pF) slows it, so the beam-loss stack settles in 738 ns
+of its 1 µs period at tt, and the area monitor's in 691 ns of its 200 ns. The fault keeps the
+definition of the requirements, and the sensitivity runs below give the row against the
+length itself.
+
+study/recharge_switch.py builds the extracted block with MLOW at each length and runs the
+rate bench at tt through ``signoff sim`` (doc/recharge_sensitivity.csv, which it wrote):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - MLOW length
+     - 7·Ron·Cref
+     - Law's shortfall, even / ceiling
+     - Unloaded
+     - Loaded
+     - Row
+   * - Beam-loss
+     - 0.5 µm (sized)
+     - 9.3 ns
+     - 0 / 0
+     - 0.322 %
+     - 0.107 %
+     - met
+   * -
+     - 10.71 µm (a quarter period)
+     - 250 ns
+     - 0 / 0.009 %
+     - 0.324 %
+     - 0.083 %
+     - met
+   * -
+     - 20 µm
+     - 470 ns
+     - 0 / 0.71 %
+     - 0.319 %
+     - 0.066 %
+     - met
+   * -
+     - 30 µm
+     - 706 ns
+     - 0.026 % / 3.7 %
+     - 0.315 %
+     - 0.195 %
+     - met
+   * -
+     - 42.46 µm (the fault)
+     - 1000 ns
+     - 0.30 % / 9.8 %
+     - 0.284 %
+     - 1.304 %
+     - caught
+   * - Area monitor
+     - 0.45 µm (sized)
+     - 0.78 ns
+     - 0 / 0
+     - 0.305 %
+     - 0.140 %
+     - met
+   * -
+     - 3 µm
+     - 6.4 ns
+     - 0 / 0
+     - 0.338 %
+     - 0.093 %
+     - met
+   * -
+     - 6 µm
+     - 13 ns
+     - 0 / 0
+     - 0.359 %
+     - 0.265 %
+     - met
+   * -
+     - 12 µm
+     - 26 ns
+     - 0 / 0.009 %
+     - 0.272 %
+     - 0.066 %
+     - met
+   * -
+     - 22.80 µm (a quarter period)
+     - 50 ns
+     - 0 / 0.74 %
+     - 0.327 %
+     - 3.894 %
+     - caught
+   * -
+     - 90.99 µm (the fault)
+     - 200 ns
+     - 0.89 % / 29 %
+     - 114.6 %
+     - 181 %
+     - caught
+
+At tt the row starts to catch a slow recharge switch between 30 µm and 42.46 µm in the
+beam-loss channel and between 12 µm and 22.80 µm in the area monitor, in both through the
+loaded sweep, where the events come at the ceiling spacing. The unloaded sweep reads
+straighter under a slower switch, as the review of the bench foresaw (finding C3): the
+recharge shortfall at 1 µA cancels part of the growth of the charge from the ramp error.
+Below the fault's length the rows move within the 0.05 % to 0.09 % that the solver's own
+error and the loaded loop's burst regimes allow (0.27 % to 0.36 % unloaded in the area
+monitor), so no trend can be read there. At its own length the area monitor's injector
+falls behind altogether. Its unloaded 1 µA run and its loaded 300 nA run are held at the
+ceiling, and OUT runs to the rail.
+
+@@FAULT@@
+
+@@COST@@
 
 Stability
 ---------

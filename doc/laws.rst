@@ -135,6 +135,13 @@ paper prints no number for a case, the case is our own, and the nominal value of
      - 7·Ron·Cref ≤ 1/ceiling − event time
      - None in the plan. Ours 9.1 ns for 1.3 kΩ and 1 pF within 368.4 ns of idle time at
        2 MHz.
+   * - ``RECHARGE_SHORTFALL``, ``recharge_shortfall``
+     - design-review finding R4
+     - shortfall = exp(−t/(Ron·Cref)), t = spacing − t_step − t_dump
+     - The part of Vref that the bottom plate lacks at the next dump step. A recharge switch
+       whose 7·Ron·Cref equals the 1 µA period of 1 µs on 1 pF, with t_dump = 162.6 ns and
+       5 ns steps, lacks 0.29 % with the events 1 µs apart and 9.8 % at the 500 ns ceiling
+       spacing.
    * - ``OFFSET_SIGMA``
      - design-review finding R10
      - sigma = √(2·(Ap²/WLp + (gm_n/gm1)²·An²/WLn + (gm_m/gm1)²·Ap²/WLm))

@@ -1,40 +1,21 @@
 """The loaded 1 uA rate of the count-rate bench at its own tstep and at a fifth of it, on the extracted block."""
 
-import argparse
-import importlib.util
 import os
 import sys
 
-from aalvane import sizing, spice
-from aalvane.request import read_request
+from rate_setup import BENCH, prepare, runs_folder
+from rate_setup import parser as study_parser
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CURRENT = 1e-6
 FINER = 5
 
-# benches/rate.py runs as a script under signoff, so it is loaded from its file
-SPEC = importlib.util.spec_from_file_location("rate_bench", os.path.join(ROOT, "benches", "rate.py"))
-BENCH = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(BENCH)
-
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("variant", choices=("beam_loss", "area_monitor"))
-    parser.add_argument("--runs", help="folder for the runs (build/runs/rate_tstep/VARIANT)")
+    parser = study_parser(__doc__, "rate_tstep")
     args = parser.parse_args(argv)
-    folder = os.path.abspath(args.runs or os.path.join(ROOT, "build", "runs", "rate_tstep", args.variant))
+    folder = runs_folder(args, "rate_tstep")
 
-    sized = sizing.size(read_request(os.path.join(ROOT, "requests", f"{args.variant}.yaml")))
-    with open(os.path.join(ROOT, "benches", "rate.sp")) as handle:
-        template = sizing.fill(handle.read(), sized.fields, "benches/rate.sp")
-    values = BENCH.parameters(template)
-    try:
-        cells = spice.extract(args.variant, folder, ROOT)
-    except spice.SpiceError as error:
-        sys.exit(f"rate_tstep: {error}")
-    header = spice.start_up(os.path.join(folder, "start"), "tt")
-    os.environ.update(SPICE_USERINIT_DIR=os.path.join(folder, "start"), PDK=spice.KIT)
+    template, values, _, cells, header = prepare(args.variant, folder, "rate_tstep")
 
     found = {}
     for finer in (1, FINER):

@@ -348,6 +348,7 @@ SAMPLES = {
     "LOOP_TIME_CONSTANT": dict(CL=2e-12, Cf=4e-12, Cin=0.47e-12, gm1=300e-6),
     "DUMP_STEP": dict(Qref=1e-12, CL=2e-12, Cf=4e-12, Islew=40e-6, tau0=9e-9, Ron=1.3e3, Cref=1e-12),
     "THRESHOLD": dict(Vcm=1.2, Qref=1e-12, Cf=4e-12, Td=50e-9),
+    "RECHARGE_SHORTFALL": dict(t=832e-9, Ron=143e3, Cref=1e-12),
     "OFFSET_SIGMA": dict(gm1=308e-6, gm_n=272e-6, gm_m=141e-6, WLp=144e-12, WLn=192e-12, WLm=48e-12),
 }
 
@@ -510,3 +511,21 @@ def test_document_lists_every_law():
         assert f"``{name}``" in text, name
     assert "T-switch trade\n--------------" in text
     assert ".. image:: tswitch_trade.png" in text
+
+
+def test_recharge_shortfall_against_hand_values():
+    # 1 pF, settling 7·Ron·Cref = 1 us, dump step 162.6 ns and 5 ns steps: 832.4 ns of recharge
+    ron = 1e-6 / (7 * 1e-12)
+    evenly = laws.recharge_shortfall(ron, 1e-12, 1e-6, 162.6e-9, 5e-9)
+    assert evenly == pytest.approx(np.exp(-832.4e-9 * 7 / 1e-6), rel=1e-9)
+    assert evenly == pytest.approx(2.95e-3, rel=1e-2)
+
+    # at the 500 ns ceiling spacing the plate lacks far more
+    burst = laws.recharge_shortfall(ron, 1e-12, 500e-9, 162.6e-9, 5e-9)
+    assert burst == pytest.approx(0.0976, rel=1e-2)
+    assert burst > evenly
+
+
+def test_recharge_shortfall_refuses_an_overlap():
+    with pytest.raises(laws.LawError, match="before this one ends"):
+        laws.recharge_shortfall(1e3, 1e-12, 160e-9, 162.6e-9, 5e-9)

@@ -54,3 +54,65 @@ def test_hierarchy_keeps_its_instances(tmp_path):
     assert "Xfirst A MIDDLE VDD VSS inverter\n" in text
     assert "Xsecond MIDDLE Y VDD VSS inverter\n" in text
     assert ".subckt inverter" not in text
+
+
+# merging parallel devices of an extracted netlist
+
+EXTRACTED = """\
+* extracted
+.subckt pair A B G VSS
+X0 A G B VSS sg13_hv_nmos ad=1p pd=4u as=2p ps=6u w=2u l=1u
+X1 B G A VSS sg13_hv_nmos ad=2p pd=6u as=1p ps=4u w=2u l=1u
+X2 A G B VSS sg13_hv_nmos ad=1p pd=4u as=2p ps=6u w=2u
++ l=1u
+X3 A B cap_cmim l=8u w=8u
+Cw0 A B 1.5e-15
+X4 B A cap_cmim l=8u w=8u m=2
+X5 A B cap_cmim l=8u w=8u
+.ends pair
+"""
+
+
+def devices_of(text):
+    return [line for line in text.splitlines() if line.startswith("X")]
+
+
+def test_merge_adds_multipliers_and_keeps_other_lines():
+    merged = netlist.merge_parallel(EXTRACTED)
+    assert devices_of(merged) == [
+        "X0 A G B VSS sg13_hv_nmos ad=1p pd=4u as=2p ps=6u w=2u l=1u m=3",
+        "X3 A B cap_cmim l=8u w=8u m=2",
+        "X4 B A cap_cmim l=8u w=8u m=2",
+    ]
+    assert "Cw0 A B 1.5e-15" in merged
+    assert merged.startswith("* extracted\n.subckt pair A B G VSS\n")
+    assert merged.rstrip().endswith(".ends pair")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("X1 B G A VSS sg13_hv_nmos ad=2p pd=6u as=1p ps=4u", "X1 B G A VSS sg13_hv_nmos ad=1p pd=4u as=2p ps=6u"),
+    ("X1 B G A VSS", "X1 B A G VSS"),
+    ("X1 B G A VSS sg13_hv_nmos ad=2p pd=6u as=1p ps=4u w=2u", "X1 B G A VSS sg13_hv_nmos ad=2p pd=6u as=1p ps=4u w=3u"),
+    ("X1 B G A VSS sg13_hv_nmos", "X1 B G A VSS sg13_hv_pmos"),
+])
+def test_merge_keeps_a_device_that_differs(old, new):
+    # the swapped drain keeps its own areas only when they swap with it
+    merged = netlist.merge_parallel(EXTRACTED.replace(old, new))
+    assert len([line for line in devices_of(merged) if "sg13_hv" in line]) == 2
+
+
+def test_merge_keeps_cells_apart():
+    text = ".subckt one A B\nX1 A B cap_cmim l=8u w=8u\n.ends one\n.subckt two A B\nX1 A B cap_cmim l=8u w=8u\n.ends two\n"
+    assert devices_of(netlist.merge_parallel(text)) == ["X1 A B cap_cmim l=8u w=8u m=1"] * 2
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("X4 B A cap_cmim l=8u w=8u m=2", "X4 B A cap_cmim l=8u w=8u m=2x", "m=2x|2x"),
+    ("X4 B A cap_cmim l=8u w=8u m=2", "X4 B A cap_cmim l=8u w=8u m=", "not a parameter"),
+    ("X4 B A cap_cmim l=8u w=8u m=2", "X4 B A cap_cmim l=8u w=8u m=0", "positive"),
+    ("X0 A G B VSS sg13_hv_nmos", "X0 A G VSS sg13_hv_nmos", "four terminals"),
+    ("X3 A B cap_cmim", "X3 A cap_cmim", "two terminals"),
+])
+def test_merge_refuses_a_garbled_device(old, new, words):
+    with pytest.raises(netlist.DeviceListError, match=words):
+        netlist.merge_parallel(EXTRACTED.replace(old, new))

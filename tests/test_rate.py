@@ -50,6 +50,15 @@ def wave(crossings, v_in):
     return np.array(time), np.array(inside), np.array(out)
 
 
+def run_away(waveform, after, end=1e-3):
+    """The same waveform with OUT rising at 0.1 V/µs from `after` on, as while the injector falls behind."""
+    time, v_in, out = waveform
+    keep = time < after
+    level = np.interp(after, time, out)
+    return (np.append(time[keep], [after, end]), np.append(v_in[keep], [v_in[keep][-1]] * 2),
+            np.append(out[keep], [level, level + 0.1e6 * (end - after)]))
+
+
 def alternating(count, imbalance, first=2e-6):
     """Bursts of 7 and 8 events in turn. A 7-burst takes `imbalance` more of the detector's charge than it
     injects, so the load holds that much less after it than after an 8-burst."""
@@ -174,9 +183,26 @@ def test_events_out_of_order():
         rate.Train([1e-6, 3e-6, 2e-6], *wave([0.5e-6], [1.2]), SPACING, LEVEL, DELAY)
 
 
-def test_bursts_in_an_unloaded_run_are_refused():
-    with pytest.raises(rate.RateError, match="event 1 .* by the spacing"):
+def test_bursts_in_an_unloaded_run_are_counted_between_burst_starts():
+    # a broken block bursts without the load; the window ends on burst starts, as under the load
+    train = alternating(6, imbalance=0.0)
+    heads = np.flatnonzero(train.burst)
+    assert rate.unloaded_rate(train) == pytest.approx(rate.window_rate(train, heads[1], heads[-1]), rel=1e-12, abs=0)
+    assert rate.unloaded_rate(train) == pytest.approx(CURRENT / CHARGE, rel=1e-9, abs=0)
+    with pytest.raises(rate.TooShort, match="3 burst starts hold fewer than 3 bursts"):
         rate.unloaded_rate(alternating(4, imbalance=0.0))
+
+
+def test_unloaded_run_held_at_the_spacing_reads_the_ceiling():
+    # two ordinary events, then every gap the spacing
+    starts = [1e-6, 2e-6] + [2e-6 + step * SPACING for step in range(1, 8)]
+    waveform = wave([1e-6 - DELAY, 2e-6 - DELAY], [1.2, 1.2])
+    train = rate.Train(starts, *run_away(waveform, 2.1e-6), SPACING, LEVEL, DELAY)
+    assert rate.unloaded_rate(train) == pytest.approx(1 / SPACING, rel=1e-12, abs=0)
+
+    # with OUT not rising the tail is a burst, and too few bursts follow the lead-in
+    with pytest.raises(rate.TooShort, match="hold fewer than 3 bursts"):
+        rate.unloaded_rate(rate.Train(starts, *waveform, SPACING, LEVEL, DELAY))
 
 
 def test_rate_of_zero_or_less_is_refused():
@@ -190,7 +216,7 @@ def test_rate_of_zero_or_less_is_refused():
 
 def test_held_tail_at_the_ceiling():
     starts = np.concatenate([[1e-6, 3e-6], 4e-6 + SPACING * np.arange(12)])
-    train = rate.Train(starts, *wave([0.5e-6], [1.2]), SPACING, LEVEL, DELAY)
+    train = rate.Train(starts, *run_away(wave([0.5e-6], [1.2]), 3.5e-6), SPACING, LEVEL, DELAY)
     assert rate.held_rate(train, after=0.0) == pytest.approx(1 / SPACING, rel=1e-12, abs=0)
     assert rate.segment_rate(train, 0.0, loaded=False) == (pytest.approx(1 / SPACING, rel=1e-12, abs=0), True)
     with pytest.raises(rate.RateError, match="held tail has 3 gaps"):
@@ -203,7 +229,7 @@ def bursts_then_tail(tail):
     starts = [head + step * SPACING for head in heads for step in range(3)]
     starts += [11e-6 + step * SPACING for step in range(tail)]
     crossings = [head - DELAY for head in heads + [11e-6]]
-    return rate.Train(starts, *wave(crossings, [1.2] * 4), SPACING, LEVEL, DELAY)
+    return rate.Train(starts, *run_away(wave(crossings, [1.2] * 4), 11.1e-6), SPACING, LEVEL, DELAY)
 
 
 def test_loaded_tail_is_held_only_past_twice_the_longest_burst():
@@ -339,3 +365,49 @@ def test_figures_refuse_descending_currents_and_a_zero_rate():
         rate.figures(CURRENTS[[0, 2, 1, 3]], CURRENTS / CHARGE, CURRENTS / CHARGE, 2.6e6, 2.6e6, 2.6e-6)
     with pytest.raises(rate.RateError, match="loaded sweep: rate = 0 Hz is not positive"):
         rate.figures(CURRENTS, CURRENTS / CHARGE, [1e5, 0, 5e5, 1e6], 2.6e6, 2.6e6, 2.6e-6)
+
+
+@pytest.mark.parametrize("sizes", [(2, 4), (4, 2)])
+def test_held_tail_is_measured_against_the_longest_burst_in_either_order(sizes):
+    # the longest burst before the tail holds 4 events, so a tail must hold more than 8
+    heads = [2e-6, 5e-6]
+    starts = [head + step * SPACING for head, size in zip(heads, sizes) for step in range(size)]
+    for tail, held in ((8, False), (9, True)):
+        waveform = run_away(wave([head - DELAY for head in heads + [8e-6]], [1.2] * 3), 8.1e-6)
+        train = rate.Train(starts + [8e-6 + step * SPACING for step in range(tail)], *waveform, SPACING, LEVEL, DELAY)
+        assert rate.held_at(train, len(starts), rate.INTERVALS) == held
+
+
+def test_train_held_before_the_switch_stays_held_after_it():
+    # an unloaded run that a slow recharge held at the spacing, continued at 2.6 uA
+    starts = [1e-6, 2e-6] + [2e-6 + step * SPACING for step in range(1, 40)]
+    waveform = run_away(wave([1e-6 - DELAY, 2e-6 - DELAY], [1.2, 1.2]), 2.1e-6)
+    train = rate.Train(starts, *waveform, SPACING, LEVEL, DELAY)
+    found, held = rate.segment_rate(train, 12e-6, loaded=False)
+    assert held and found == pytest.approx(1 / SPACING, rel=1e-12, abs=0)
+
+
+def test_a_long_burst_whose_out_falls_is_not_held():
+    # the tail is long enough, but OUT falls back as in any burst of a balanced loop
+    starts = [1e-6, 2e-6] + [2e-6 + step * SPACING for step in range(1, 8)]
+    time, v_in, _ = run_away(wave([1e-6 - DELAY, 2e-6 - DELAY], [1.2, 1.2]), 2.1e-6)
+    falling = np.interp(time, [0.0, 2.1e-6, 1e-3], [1.2, 1.8, 1.0])
+    train = rate.Train(starts, time, v_in, falling, SPACING, LEVEL, DELAY)
+    assert not rate.held_at(train, 1, rate.INTERVALS)
+
+
+def test_loaded_run_held_at_the_spacing_reads_the_ceiling():
+    starts = [1e-6, 2e-6] + [2e-6 + step * SPACING for step in range(1, 8)]
+    waveform = run_away(wave([1e-6 - DELAY, 2e-6 - DELAY], [1.2, 1.2]), 2.1e-6)
+    train = rate.Train(starts, *waveform, SPACING, LEVEL, DELAY)
+    assert loaded(train) == pytest.approx(1 / SPACING, rel=1e-12, abs=0)
+
+
+def test_train_held_from_its_first_event_reads_the_ceiling():
+    # the injector falls behind from the start: OUT dips once, then runs away to the rail
+    starts = [1e-6 + step * SPACING for step in range(12)]
+    time = np.array([0.0, 0.95e-6, 1.55e-6, 2e-6, 4e-6, 1e-3])
+    out = np.array([1.2, LEVEL + 0.01, LEVEL - 0.003, LEVEL + 0.05, 3.3, 3.3])
+    train = rate.Train(starts, time, np.full(6, 1.2), out, SPACING, LEVEL, DELAY)
+    assert rate.held_at(train, 0, rate.INTERVALS)
+    assert loaded(train) == pytest.approx(1 / SPACING, rel=1e-12, abs=0)

@@ -100,7 +100,7 @@ def extracted(tmp_path_factory, monkeypatch_module):
     monkeypatch_module.setenv("PDK", spice.KIT)
     with open(cells) as handle:
         text = handle.read()
-    return folder, header, cells, text
+    return folder, header, BENCH.merged_cells(cells, header, str(folder)), text
 
 
 @pytest.fixture(scope="module")
@@ -131,3 +131,40 @@ def test_first_event_at_10_na_against_the_ramp_and_tau_load(template, extracted)
 
     _, train, *_ = BENCH.point(template, values, header, cells, str(folder), 10e-9, loaded=True)
     assert rate.first_event(train, BENCH.JOIN) == pytest.approx(hand, rel=0.03)
+
+
+def test_merged_fingers_give_the_rate_of_the_extracted_netlist(template, extracted, tmp_path):
+    """One unloaded point at 300 nA on both netlists, about 9 s of CPU. The bench's own tstep check
+    holds 0.05 %, so the merge must keep the rate at least that close."""
+    folder, header, merged, _ = extracted
+    values = BENCH.parameters(template)
+    whole = os.path.join(str(folder), "extracted", "integrator.spice")
+    rates = [BENCH.point(template, values, header, cells, str(tmp_path / name), 300e-9, loaded=False)[0]
+             for name, cells in (("merged", merged), ("whole", whole))]
+    assert rates[0] == pytest.approx(rates[1], rel=5e-4)
+
+    # 153 devices became 55 in the beam-loss block when this was written
+    counts = []
+    for path in (merged, whole):
+        with open(path) as handle:
+            counts.append(sum(line[:1] in "xX" for line in netlist.logical_lines(handle.read()) if line))
+    assert counts[0] < 0.5 * counts[1]
+
+
+def test_merging_refuses_mismatch_models(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOShv.lib mos_tt_mismatch\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("X1 A B cap_cmim l=8u w=8u\n")
+    with pytest.raises(BENCH.BenchError, match="mismatch"):
+        BENCH.merged_cells(str(cells), str(header), str(tmp_path))
+
+
+def test_inside_bursts_counts_the_own_window_only(template):
+    values = BENCH.parameters(template)
+    _, _, tswitch = BENCH.plan(values, 1e-6, False, rate.STRETCH_CURRENT)
+    spacing = values["spacing"]
+    starts = np.array([1e-6, 2e-6, 2e-6 + spacing, 4e-6, tswitch + spacing, tswitch + 2 * spacing])
+    time = np.array([0.0, tswitch + 1e-6])
+    train = rate.Train(starts, time, [1.2, 1.2], [1.2, 1.3], spacing, values["utp"], values["td"])
+    assert BENCH.inside_bursts(values, train, 1e-6, False, rate.STRETCH_CURRENT, 0) == 1

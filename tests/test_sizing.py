@@ -192,3 +192,26 @@ def test_refused_request_writes_nothing(tmp_path, capsys, case, words):
         assert word in error
     assert not folder.exists()
     assert list(tmp_path.iterdir()) == []
+
+
+# a long switch as a series stack
+
+LOW = {"d": "BOTTOM", "g": "HIGH_B", "s": "VREFL", "b": "VSS"}
+
+
+@pytest.mark.parametrize("length, count, each", [
+    (0.5e-6, 1, 0.5e-6),
+    (10e-6, 1, 10e-6),
+    (10.01e-6, 2, 5.01e-6),
+    (42.46e-6, 5, 8.5e-6),
+])
+def test_series_stack_splits_at_the_kits_longest_gate(length, count, each):
+    stack = sizing.series_stack("MLOW", "sg13_hv_nmos", LOW, 2e-6, length, 1, "injector")
+    assert len(stack) == count
+    assert all(device["l"] == pytest.approx(each, abs=1e-12) for device in stack)
+    assert sum(device["l"] for device in stack) >= length - 1e-12
+    assert stack[0]["name"] == "MLOW" and stack[0]["terminals"]["d"] == "BOTTOM"
+    assert stack[-1]["terminals"]["s"] == "VREFL"
+    for first, second in zip(stack, stack[1:]):
+        assert first["terminals"]["s"] == second["terminals"]["d"]
+    assert {device["terminals"]["g"] for device in stack} == {"HIGH_B"}

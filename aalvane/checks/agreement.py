@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-from aalvane import sheets
+from aalvane import sheets, units
 from aalvane.files import read_text
 from aalvane.sheets import SheetError
 
@@ -175,7 +175,7 @@ def judge(variant, predictions, not_predicted, measurements, corners, listed):
 # report
 
 def quantity(figure, value):
-    return sheets.engineering(value, sheets.unit_of(figure)[0])
+    return units.engineering(value, sheets.unit_of(figure)[0])
 
 
 def percent(value):

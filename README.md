@@ -24,9 +24,12 @@ Both set up what they need on a fresh machine: make creates a Python environment
 installs the package into it. `.ci/run` installs the system packages that it uses, checks that
 the tools below are present, runs `make check` and prints signoff/pending.
 
-Two more targets serve the documents. `make update-tables` copies the tables that make has just
-rebuilt over the committed ones in tables/, after a change of a sweep, and `make plot` draws
-doc/tswitch_trade.png from the committed fit.
+Three more targets serve the documents. `make update-tables` copies the tables that make has
+just rebuilt over the committed ones in tables/, after a change of a sweep. `make rate-figures`,
+after `make check`, collects the count-rate figures of both sign-off runs into
+doc/rate_figures.csv and writes the datasheet tables doc/rate_figures.rst from it. `make plot`
+draws doc/tswitch_trade.png from the committed fit and doc/rate_error.png from the committed
+CSV.
 
 ## Tools
 
@@ -63,7 +66,9 @@ For each corner it runs ten transients of the extracted block, the five currents
 linearity row with and without the request's input load, each 1 µA run continued at 2.6 µA.
 It counts events between comparator crossings, in windows counted in events and bursts
 (aalvane/rate.py), and prints linearity_pct with the other rate figures. It imports the
-package, so signoff runs it with .venv/bin/python.
+package, so signoff runs it with .venv/bin/python. Before its runs it merges the extracted
+netlist's parallel fingers and capacitor units into one device each with its multiplier
+(netlist.merge_parallel), which halves the CPU time of a transient.
 
 After each sign-off, `python -m aalvane.checks.agreement VARIANT` reads signoff's
 spec/values.csv (and, for a figure that no row holds, the runs' logs), converts each figure
@@ -81,7 +86,9 @@ fails on the last two.
 | requests/ | the range requests of the two variants |
 | aalvane/request.py | reads and checks a range request |
 | aalvane/sizing.py | sizes the block and writes build/VARIANT/devices.json, prediction.csv, prediction.md, sizes.md and benches/ |
-| aalvane/sheets.py | the prediction sheet, the measured sheet from signoff's results, and the unit of each figure from its name |
+| aalvane/units.py | SPICE numbers with their suffixes, and the unit of each figure from its name |
+| aalvane/sheets.py | the prediction sheet and the measured sheet from signoff's results |
+| aalvane/rate_figures.py | collects the count-rate figures of the sign-off runs and writes the datasheet tables |
 | aalvane/checks/agreement.py | holds every predicted figure to its simulated twin within 20 %, and writes build/VARIANT/measured.csv and measured.md |
 | aalvane/rate.py | the count-rate bench's rate extraction: event starts, comparator crossings, bursts, windows and the linearity figures |
 | aalvane/laws.py | the equation engine: the papers' laws and the plan's sizing rules, each solvable for any symbol |
@@ -94,7 +101,7 @@ fails on the last two.
 | aalvane/netlist.py | writes build/VARIANT/netlist/CELL.spice |
 | aalvane/layout/ | the klayout.db generator, writes build/VARIANT/gds/CELL.gds |
 | benches/ | bench templates, filled per variant into build/VARIANT/benches/ and run by `signoff`; loop.py and rate.py are command benches |
-| study/ | short simulations behind figures in the documents (fixed_rate.py, rate_tstep.py and the junction studies) |
+| study/ | short simulations behind figures in the documents (fixed_rate.py, rate_tstep.py, recharge_switch.py and the junction studies) |
 | signoff/ | frontend.toml, the locked frontend.limits.toml, pending |
 | tests/ | unit tests, tests/cases/ (own inputs), tests/faults/ (deliberate test bugs) |
 | doc/ | design_review.rst, laws.rst, and the datasheets integrator.rst, ota.rst and tswitch.rst |
