@@ -76,8 +76,10 @@ $(foreach c,$(CELLS),build/%/netlist/$(c).spice) &: build/%/devices.json aalvane
 $(foreach c,$(CELLS),build/%/gds/$(c).gds) &: build/%/devices.json aalvane/devices.py aalvane/units.py $(wildcard aalvane/layout/*.py)
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r aalvane/layout/generate.py -rd devices=$< -rd out=build/$*/gds; status=$$?; rm -rf $$scratch; exit $$status
 
-# tests and sign-off
-check: test signoff agreement
+# Tests and sign-off. The tests and the two sign-off runs go side by side, because each on its
+# own leaves a core idle for long stretches (extraction, LVS, a fault's build, the last corner).
+check: | $(VENV)/done
+	$(MAKE) --no-print-directory -j3 --output-sync=target test agreement
 
 # some tests simulate the extracted block, so they need every view built first
 test: all | $(VENV)/done

@@ -29,6 +29,11 @@ SPARE_EVENTS = 1
 END_TAUS = 4
 END_EVENTS = 6
 
+# A block that falls behind below the ceiling runs OUT away, and its run is stopped once OUT passes
+# UTP by this much before the switch: the clean block stayed within 0.17 V of UTP over every corner.
+# The train is then held at the ceiling, and so is the continuation that was not run.
+RUNAWAY = 0.5
+
 # a run that proves too short for its window is run again, this many times, each half as long again
 RETRIES = 2
 LONGER = 1.5
@@ -100,6 +105,7 @@ def deck(template, header, cells, current, loaded, tstep, tstop, tswitch, stretc
         f".param iin={current:.6g} istep={after:.6g} tswitch={tswitch:.9g} trst={RESET_FALL:g} tjoin={JOIN:g} loaded={int(loaded)}",
         body.rstrip(), "",
         ".control",
+        f"stop when v(out) > {float(parameters(template)['utp']) + RUNAWAY:.6g} when time < {tswitch:.9g}",
         f"tran {tstep:.6g} {tstop:.9g}",
         "eprint start > events.txt",
         "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
@@ -169,7 +175,16 @@ def point(template, values, header, cells, folder, current, loaded, stretch=None
 
         # the current's own window ends where the continuation begins
         own = rate.Train(starts[starts < tswitch], time, v_in, v_out, name=name, **timing)
+        # stopped short of the stop time that the deck prints, so before the switch
+        runaway = time[-1] < float(f"{tstop:.9g}") * (1 - 1e-7)
         try:
+            if runaway:
+                value = rate.held_from(own, 0, rate.INTERVALS)
+                if value is None:
+                    raise BenchError(f"{name}: OUT ran {RUNAWAY:g} V past UTP at {time[-1]:.6g} s, "
+                                     f"but the train is not held at the ceiling")
+                after = (value, True) if stretch is not None else None
+                return value, whole, after, cpu, attempt
             value = rate.loaded_rate(own, current, **load) if loaded else rate.unloaded_rate(own)
             after = None
             if stretch is not None:

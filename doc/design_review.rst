@@ -406,7 +406,10 @@ extracted block). Its six cases:
      - The fault runs the whole bench again at seven corners, and the CI budget was not shown.
      - medium
      - The CPU time per run is printed by the bench and summed per variant in the closing
-       note.
+       note. A run whose OUT passes UTP by 0.5 V before the switch is stopped there and must
+       read held. The clean block stays within 0.17 V of UTP at every corner, and the stop
+       took the area monitor's faulted tt corner from 245 s to 95 s of CPU with the same
+       figures.
      - The CPU time of .ci/run in the closing note.
    * - D5
      - Fitting from the printed points may not make the fit's text reproducible if the solver
@@ -420,3 +423,65 @@ extracted block). Its six cases:
      - The sign-off report's fault figures and the sensitivity runs are given in
        doc/integrator.rst.
      - doc/integrator.rst, section "Slow recharge switch".
+
+Coverage of the count-rate findings
+-----------------------------------
+
+The plan's own review (the design-review document of the plan) named these findings for the
+count-rate bench. Each is now covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 37 55
+
+   * - Finding
+     - What it asked
+     - Covered by
+   * - R1
+     - Linearity as the worst deviation from a line fitted with relative weights
+     - tests/test_laws.py (0.28 % weighted and 3.51 % unweighted for a known curvature), and
+       tests/test_rate_bench.py (the same rates through the bench's figures and the
+       prediction give the same linearity). The linearity row at seven corners in the
+       sign-off runs of both variants.
+   * - R2
+     - The timing never fires sooner than 1/ceiling, and the bench measures with the load
+       over 20·τload
+     - The loaded sweep at every current and corner, with bursting_CURRENT_load printed per
+       run. tests/test_rate.py: the 7/8 burst train, windows cut inside a burst, the match
+       and the held tail.
+   * - R3
+     - The dump step sized to settle Qref·(1 + CL/Cf) through the OTA
+     - tests/test_sizing.py and the agreement check of qref_fc and qref_noload_fc at tt
+       (within 3.0 % and 2.9 % in the beam-loss channel, 11.3 % and 11.6 % in the area
+       monitor), and tests/test_rate_bench.py (the charge per event at 1 µA within 2 % of
+       (Cref + wiring)·Vref from the netlist).
+   * - R4
+     - A slow recharge switch, not a slow dump switch, as the planted fault
+     - The injection_switch_slow fault on spec:linearity in both variants' sign-off, and
+       study/recharge_switch.py (doc/integrator.rst, section "Slow recharge switch").
+   * - R9
+     - VTH set so that the first count needs little more than one Qref
+     - The agreement check of first_event_us at tt, and tests/test_rate_bench.py (the first
+       event at 10 nA within 3 % of Cf·(VTH − VCM)/I + τload with the netlist's Cf).
+   * - N1
+     - Every current with and without the load; linearity_pct the worse sweep, predicted
+       from the unloaded law
+     - The bench's two sweeps at every corner, and the agreement check of linearity_pct at
+       tt. linearity_load_pct is printed and stated as not predicted.
+   * - N2
+     - The rate bench and its fault within the CI budget, made cheaper to simulate, never
+       shorter to measure
+     - The merged netlist (tests/test_rate_bench.py holds the merged and whole netlists to
+       one rate), the CPU time that the bench prints per run, and the CPU time of .ci/run in
+       each closing note.
+   * - N3
+     - first_event_us measured from a join that moves no charge
+     - The ideal follower in benches/rate.sp and the test of the first event above.
+   * - N4
+     - A ring check that holds the generator's own rule, so the clean layout passes
+     - Not built yet: the guard ring and its check come with their own issue
+       (aalvane:layout:guard_ring and aalvane:check:ring in signoff/pending).
+   * - N5
+     - The unmet stretch row under a project key, with the prediction held at the ceiling
+     - aalvane:miss:linearity_2u6_ceiling in signoff/pending, and the agreement check of
+       linearity_2u6_pct (met in the beam-loss channel, listed for the area monitor).

@@ -321,7 +321,11 @@ Events inside a burst start on the lock and take their digital times. The window
   held reads its held rate with or without the load, and an unloaded run that bursts is
   counted between burst starts over three bursts at least. The clean block never does either,
   and each run prints bursting_CURRENT_SWEEP, the events of its own window that follow the
-  one before by the spacing, which is 0 in every clean unloaded run.
+  one before by the spacing, which is 0 in every clean unloaded run. Once OUT has run 0.5 V
+  past UTP before the switch, the run is stopped there (``stop when`` in the deck), because
+  its train can only stay held. The clean block stays within 0.17 V of UTP at every corner.
+  Such a run must read held, or it fails, and its 2.6 µA continuation, which was not run, is
+  taken as held at the ceiling too.
 
 tstep is a twentieth of the ramp between two events, Qref/(20·I), and the edges bring their
 own breakpoints. A run that proves too short for its window is run again 1.5 times longer,
@@ -358,126 +362,34 @@ The bench prints the rate and deviation at every current, and these figures:
    * - rate.least_spacing_ns
      - the least time between two event starts over every run
 
-The figures below come from .ci/run of commit cc5cc38 on a clean clone with two cores on
-2026-12-20, on the netlists that signoff extracted. The rates at tt, with I/Qref from the
-drawn Cref·Vref beside them:
+The figures below come from .ci/run of commit 7fdf368 on a clean clone on 2026-12-20, on the
+netlists that signoff extracted. ``make rate-figures`` collected them into
+doc/rate_figures.csv and wrote the tables that follow (doc/rate_figures.rst), and
+``make plot`` drew doc/rate_error.png from the same file. Each variant's rates are given at
+tt and at the corner of its greatest linearity figure.
 
-.. list-table::
-   :header-rows: 1
+.. include:: rate_figures.rst
 
-   * - Current
-     - Beam-loss, unloaded
-     - Beam-loss, loaded
-     - Area monitor, unloaded
-     - Area monitor, loaded
-   * - 10 nA
-     - 9.7177 kHz (−0.062 %)
-     - 9.7127 kHz (−0.028 %)
-     - 44.204 kHz (−0.053 %)
-     - 44.389 kHz (−0.018 %)
-   * - 30 nA
-     - 29.151 kHz (+0.138 %)
-     - 29.143 kHz (+0.072 %)
-     - 132.60 kHz (+0.109 %)
-     - 133.20 kHz (+0.042 %)
-   * - 100 nA
-     - 97.131 kHz (+0.171 %)
-     - 97.084 kHz (+0.042 %)
-     - 441.91 kHz (+0.152 %)
-     - 443.82 kHz (+0.018 %)
-   * - 300 nA
-     - 291.06 kHz (+0.077 %)
-     - 291.20 kHz (+0.031 %)
-     - 1325.5 kHz (+0.155 %)
-     - 1332.6 kHz (+0.109 %)
-   * - 1 µA
-     - 966.27 kHz (−0.321 %)
-     - 969.20 kHz (−0.116 %)
-     - 4395.5 kHz (−0.360 %)
-     - 4430.5 kHz (−0.151 %)
-   * - 2.6 µA
-     - 1998.4 kHz, held
-     - 1998.4 kHz, held
-     - 9959.2 kHz, held
-     - 9959.2 kHz, held
+.. figure:: rate_error.png
 
-The deviation in brackets is from each sweep's own relative-weighted line. I/Qref at 1 µA
-would read 1000.4 kHz and 5002.2 kHz: the block moves 1034.9 fC and 227.5 fC per event
-there, 3.5 % and 13.8 % above Cref·Vref. A fixed-rate study of the extracted block
-(study/fixed_rate.py, tt, 100 nA) puts almost all of that on the wiring capacitance between
-the TOP and BOTTOM nets, 36.1 fF and 29.6 fF, which the extraction adds to Cref. The tie and
-dump switches release about −3 fC per event with 1 ns edges. The charge per event grows from
-100 nA to 1 µA by 0.53 % and 0.64 %, where the law gives 0.45 %, so the rate bends below the
-line at 1 µA as predicted.
+   Deviation of the count rate from each sweep's relative-weighted line, every corner.
 
-Linearity per corner, in per cent (the row takes the worse sweep, against 1 %):
+The linearity row holds at every corner in both variants, at 0.350 % at worst in the
+beam-loss channel (ss_hot) and 0.403 % in the area monitor (ss). The stretch row to 2.6 µA
+is not met. Both requests ask more than their ceiling there, the timing holds the rate at
+the ceiling, and the line bends by the shortfall (9.65 % to 19.52 % and 4.64 % to 14.96 %
+over the corners). That is a property of the requests, and it stands in signoff/pending.
 
-.. list-table::
-   :header-rows: 1
+I/Qref at 1 µA would read 1000.4 kHz and 5002.5 kHz, but the block moves 1034.9 fC and
+227.4 fC per event there without the load, 3.5 % and 13.7 % above Cref·Vref. A fixed-rate
+study of the extracted block (study/fixed_rate.py, tt, 100 nA) puts almost all of that on the
+wiring capacitance between the TOP and BOTTOM nets, 36.1 fF and 29.6 fF, which the extraction
+adds to Cref. The tie and dump switches release about −3 fC per event with 1 ns edges. The
+charge per event grows from 100 nA to 1 µA by 0.53 % and 0.64 %, where the law gives 0.45 %,
+so the rate bends below the line at 1 µA as predicted.
 
-   * - Corner
-     - Beam-loss unloaded
-     - Beam-loss loaded
-     - Beam-loss to 2.6 µA
-     - Area unloaded
-     - Area loaded
-     - Area to 2.6 µA
-   * - tt
-     - 0.321
-     - 0.116
-     - 14.76
-     - 0.360
-     - 0.151
-     - 9.94
-   * - ss
-     - 0.305
-     - 0.099
-     - 9.65
-     - 0.355
-     - 0.315
-     - 4.59
-   * - ff
-     - 0.337
-     - 0.211
-     - 19.50
-     - 0.433
-     - 0.079
-     - 14.96
-   * - sf
-     - 0.304
-     - 0.108
-     - 14.77
-     - 0.319
-     - 0.327
-     - 9.94
-   * - fs
-     - 0.325
-     - 0.079
-     - 14.76
-     - 0.343
-     - 0.101
-     - 9.86
-   * - ss_hot
-     - 0.347
-     - 0.144
-     - 9.65
-     - 0.333
-     - 0.116
-     - 4.70
-   * - ff_cold
-     - 0.289
-     - 0.220
-     - 19.56
-     - 0.292
-     - 0.191
-     - 14.77
-
-The linearity row holds at every corner in both variants, at 0.433 % at worst (area
-monitor, ff). The stretch row to 2.6 µA is not met. Both requests ask more than their
-ceiling there, the timing holds the rate at the ceiling, and the line bends by the shortfall.
-That is a property of the requests, and it stands in signoff/pending.
-
-Predictions against the bench at tt (build/VARIANT/measured.md):
+Predictions against the bench at tt, from the agreement check of the same run
+(build/VARIANT/measured.md, difference relative to the measured value):
 
 .. list-table::
    :header-rows: 1
@@ -488,20 +400,20 @@ Predictions against the bench at tt (build/VARIANT/measured.md):
      - Area monitor
    * - rate.linearity_pct
      - 0.276 %
-     - 0.321 % (13.9 %)
-     - 0.360 % (23.3 %, listed)
+     - 0.322 % (14.1 %)
+     - 0.305 % (9.6 %)
    * - rate.linearity_2u6_pct
      - 16.15 %
      - 14.76 % (9.4 %)
-     - 9.94 % (62 %, listed)
+     - 9.94 % (62.5 %, listed)
    * - rate.qref_fc
      - 999.6 fC and 199.9 fC
-     - 1030.6 fC (3.0 %)
+     - 1030.5 fC (3.0 %)
      - 225.4 fC (11.3 %)
    * - rate.qref_noload_fc
      - 1004.6 fC and 200.9 fC
      - 1034.9 fC (2.9 %)
-     - 227.5 fC (11.7 %)
+     - 227.4 fC (11.6 %)
    * - rate.first_event_us
      - 120.2 µs and 35.75 µs
      - 121.4 µs (1.0 %)
@@ -513,11 +425,12 @@ Predictions against the bench at tt (build/VARIANT/measured.md):
 
 The predictions of Qref count neither the TOP wiring nor the switches' charge, because the
 tool has no model of the layout's wiring or of channel charge. The wiring is 15 % of Cref in
-the area monitor, and it is what puts its two linearity predictions outside 20 %: the ramp
-error acts on all of TOP's capacitance, and 15 fF from OUT to TOP adds a share that grows
-with the current, so the area monitor bends more than the law says, and its measured Qref
-lets 2.6 µA ask only 11.4 MHz of its 10 MHz ceiling, not 13 MHz. Both stand in
-signoff/pending as listed misses of the agreement check.
+the area monitor. Its measured Qref lets 2.6 µA ask only 11.4 MHz of its 10 MHz ceiling, not
+13 MHz, so its stretch figure is listed as a miss of the agreement check. Its linearity now
+agrees within 20 %, but at tighter solver tolerances it reads about 0.39 %, 29 % from the
+prediction (see the solver's error below): the ramp error acts on all of TOP's capacitance,
+and 15 fF from OUT to TOP adds a share that grows with the current, neither of which is in
+the law.
 
 The first event at 10 nA with the load is predicted as Cf·(VTH − VCM)/I + τload.
 tests/test_rate_bench.py runs that point on a fresh extraction and holds it within 3 % of
@@ -701,18 +614,78 @@ rate bench at tt through ``signoff sim`` (doc/recharge_sensitivity.csv, which it
 
 At tt the row starts to catch a slow recharge switch between 30 µm and 42.46 µm in the
 beam-loss channel and between 12 µm and 22.80 µm in the area monitor, in both through the
-loaded sweep, where the events come at the ceiling spacing. The unloaded sweep reads
-straighter under a slower switch, as the review of the bench foresaw (finding C3): the
-recharge shortfall at 1 µA cancels part of the growth of the charge from the ramp error.
-Below the fault's length the rows move within the 0.05 % to 0.09 % that the solver's own
-error and the loaded loop's burst regimes allow (0.27 % to 0.36 % unloaded in the area
-monitor), so no trend can be read there. At its own length the area monitor's injector
-falls behind altogether. Its unloaded 1 µA run and its loaded 300 nA run are held at the
-ceiling, and OUT runs to the rail.
+loaded sweep, where the events come at the ceiling spacing. At the fault's length the
+beam-loss unloaded sweep reads straighter (0.284 % against 0.322 %), as the review of the
+bench foresaw (finding C3), because the recharge shortfall at 1 µA cancels part of the growth
+of the charge from the ramp error. Below the fault's length the figures scatter by about as
+much as the solver's own error and the loaded loop's burst regimes move them (the area
+monitor's unloaded figure lies between 0.27 % and 0.36 %), so no trend can be read there. At
+its own length the area monitor's injector falls behind altogether: its unloaded 1 µA run
+and its loaded 300 nA run are held at the ceiling, and OUT runs to the rail.
 
-@@FAULT@@
+In the sign-off run of commit 7fdf368 the fault entry fails spec:linearity in both
+variants. Its linearity per corner, without the fault and with it, in per cent (the row takes
+the worse sweep, against 1 %):
 
-@@COST@@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Beam-loss, clean (unloaded / loaded)
+     - Beam-loss, slow MLOW
+     - Area monitor, clean
+     - Area monitor, slow MLOW
+   * - tt
+     - 0.322 / 0.107
+     - 0.284 / 1.304
+     - 0.305 / 0.140
+     - 114.6 / 181.0
+   * - ss
+     - 0.304 / 0.104
+     - 0.252 / 2.157
+     - 0.403 / 0.113
+     - 132.6 / 201.8
+   * - ff
+     - 0.331 / 0.096
+     - 0.338 / 0.734
+     - 0.360 / 0.087
+     - 96.8 / 164.0
+   * - sf
+     - 0.313 / 0.087
+     - 0.268 / 1.367
+     - 0.374 / 0.132
+     - 114.4 / 182.5
+   * - fs
+     - 0.328 / 0.090
+     - 0.302 / 0.984
+     - 0.383 / 0.120
+     - 115.0 / 180.4
+   * - ss_hot
+     - 0.350 / 0.123
+     - 0.074 / 4.598
+     - 0.344 / 0.122
+     - 131.5 / 196.7
+   * - ff_cold
+     - 0.295 / 0.033
+     - 0.317 / 0.146
+     - 0.262 / 0.177
+     - 97.5 / 167.5
+
+The beam-loss channel is caught at four of its seven corners, all through the loaded sweep,
+and missed at ff, fs and ff_cold, where the faster switch recharges within the burst
+spacing. The entry needs only one corner, so it holds, but the margin is thin, as the review
+of the bench foresaw (finding C3), and a second entry on the charge of a burst's second
+event was not needed.
+
+Cost. In the sign-off run of commit 7fdf368 (six cores of eight, so the CPU reads a little
+high) the rate bench took 95 s to 136 s of CPU per corner in the beam-loss channel, 12.4
+minutes over the seven corners, and 60 s to 72 s, 7.8 minutes, in the area monitor. The
+loaded 1 µA run is the costly one, 144 events with its 2.6 µA continuation and 50 s at tt in
+the beam-loss channel, about 0.35 s an event. Under the slow-switch fault the
+bench took 17.7 minutes in the beam-loss channel and 21.2 minutes in the area monitor, where
+the held trains of the faulted block ran to the rail. The stop at 0.5 V past UTP then took the
+area monitor's faulted tt corner from 245 s to 95 s with the same figures (``signoff sim`` at
+tt), which puts the seven corners at about 11 minutes, an estimate from that corner.
 
 Stability
 ---------

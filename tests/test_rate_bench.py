@@ -168,3 +168,46 @@ def test_inside_bursts_counts_the_own_window_only(template):
     time = np.array([0.0, tswitch + 1e-6])
     train = rate.Train(starts, time, [1.2, 1.2], [1.2, 1.3], spacing, values["utp"], values["td"])
     assert BENCH.inside_bursts(values, train, 1e-6, False, rate.STRETCH_CURRENT, 0) == 1
+
+
+# a run stopped where OUT runs away
+
+def fake_run(folder, starts, end, rising):
+    """Event and wave files as ngspice writes them, for a run that ended at `end`."""
+    os.makedirs(folder, exist_ok=True)
+    lines = ["", "**** Results Data ****", "", "Time or Step", "start", "", "", "0.0000000000e+00    0s"]
+    for start in starts:
+        lines += [f"{start:.10e}    1s", f"{start + 0.3e-9:.10e}    0s"]
+    events = os.path.join(folder, "events.txt")
+    with open(events, "w") as out:
+        out.write("\n".join(lines) + "\n")
+    wave = os.path.join(folder, "wave.txt")
+    with open(wave, "w") as out:
+        out.write(" time v(in) v(out)\n")
+        for time in np.linspace(0.0, end, 400):
+            level = 1.2 + (time / end if rising else 0.0)
+            out.write(f" {time:.12e} 1.2 {level:.12e}\n")
+    return events, wave
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_a_run_stopped_as_out_runs_away_is_held_or_refused(template, tmp_path, monkeypatch, rising):
+    values = BENCH.parameters(template)
+    spacing = values["spacing"]
+    starts = [1e-6] + [1.5e-6 + step * spacing for step in range(10)]
+    end = starts[-1] + 0.4 * spacing
+    assert end < BENCH.plan(values, 1e-6, False, rate.STRETCH_CURRENT)[2]
+
+    def stopped(name, text, folder):
+        assert "stop when v(out) >" in text
+        return (*fake_run(os.path.join(folder, name), starts, end, rising), 1.0)
+
+    monkeypatch.setattr(BENCH, "simulate", stopped)
+    arguments = (template, values, "header.spice", "cells.spice", str(tmp_path), 1e-6, False, rate.STRETCH_CURRENT)
+    if rising:
+        value, _, after, _, retries = BENCH.point(*arguments)
+        assert value == pytest.approx(1 / spacing, rel=1e-6)
+        assert after == (value, True) and retries == 0
+    else:
+        with pytest.raises(BENCH.BenchError, match="not held at the ceiling"):
+            BENCH.point(*arguments)

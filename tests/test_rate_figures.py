@@ -160,11 +160,6 @@ def test_tables_fail_on_a_missing_figure(collected, tmp_path, capsys):
 # plot
 
 def test_rate_error_plot_writes_a_png(collected, tmp_path):
-    """matplotlib is installed by `make plot` only, so the test is skipped where it is absent.
-
-    The plot is a document, and no check of the design reads it.
-    """
-    pytest.importorskip("matplotlib")
     from aalvane import plots
 
     out = tmp_path / "rate_error.png"

@@ -18,7 +18,7 @@ in signoff/pending, which CI prints.
 ## Commands
 
     make          # device tables, then the sizing, netlists, benches and GDS of both variants, under build/
-    make check    # unit tests, `signoff run` of both variants on what make built, then the agreement checks
+    make check    # unit tests and `signoff run` of both variants side by side on what make built, then the agreement checks
 
 Both set up what they need on a fresh machine: make creates a Python environment in .venv and
 installs the package into it. `.ci/run` installs the system packages that it uses, checks that
@@ -36,7 +36,7 @@ CSV.
 | Tool | Used for |
 |---|---|
 | Python 3.11 with numpy, scipy, sympy, PyYAML and pytest (from PyPI, into .venv) | the tool and its tests |
-| matplotlib (from PyPI, into .venv by `make plot` only) | the plots in doc/ |
+| matplotlib (from PyPI, into .venv) | the plots in doc/, and the test of the rate plot |
 | KLayout 0.30 (`klayout -zz -r`) with the kit's PCell library | layout generation |
 | ngspice 45 with the kit's PSP models | benches |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
