@@ -273,8 +273,9 @@ note of these changes, and checked them with an event-level numpy model of the l
        as its lead-in burst, 20·τload and an end burst (4·τload for the two bursts). The
        fault's entry still runs the whole bench. The bench now merges the extracted
        netlist's parallel fingers and capacitor units, which halves the CPU time (D3 below).
-     - The CPU time of .ci/run in each closing note, and the CPU time per run that the bench
-       prints.
+     - The CPU time per run that the bench prints, and the cost paragraph of the count-rate
+       section in doc/integrator.rst (53.7 CPU minutes for .ci/run of commit f5da594 on two
+       cores, faults included).
    * - C2
      - A match of 0.02 % of I·T between the two ends of a loaded window asks IN to repeat
        within 20 µV, but IN at burst starts alternates by 0.1 mV to 0.5 mV and may change
@@ -405,12 +406,13 @@ extracted block). Its six cases:
    * - D4
      - The fault runs the whole bench again at seven corners, and the CI budget was not shown.
      - medium
-     - The CPU time per run is printed by the bench and summed per variant in the closing
-       note. A run whose OUT passes UTP by 0.5 V before the switch is stopped there and must
+     - The CPU time per run is printed by the bench and summed per variant in the cost
+       paragraph of doc/integrator.rst. A run whose OUT passes UTP by 0.5 V before the switch is stopped there and must
        read held. The clean block stays within 0.17 V of UTP at every corner, and the stop
        took the area monitor's faulted tt corner from 245 s to 95 s of CPU with the same
        figures.
-     - The CPU time of .ci/run in the closing note.
+     - The cost paragraph of doc/integrator.rst: 13.3 and 8.2 CPU minutes for the fault's
+       runs, 30 min 39 s of wall time on two cores for the whole of .ci/run.
    * - D5
      - Fitting from the printed points may not make the fit's text reproducible if the solver
        itself differs between machines.
@@ -472,8 +474,8 @@ count-rate bench. Each is now covered as follows.
      - The rate bench and its fault within the CI budget, made cheaper to simulate, never
        shorter to measure
      - The merged netlist (tests/test_rate_bench.py holds the merged and whole netlists to
-       one rate), the CPU time that the bench prints per run, and the CPU time of .ci/run in
-       each closing note.
+       one rate), the CPU time that the bench prints per run, and the cost paragraph of
+       doc/integrator.rst.
    * - N3
      - first_event_us measured from a join that moves no charge
      - The ideal follower in benches/rate.sp and the test of the first event above.

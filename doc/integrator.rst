@@ -677,15 +677,15 @@ spacing. The entry needs only one corner, so it holds, but the margin is thin, a
 of the bench foresaw (finding C3), and a second entry on the charge of a burst's second
 event was not needed.
 
-Cost. In the sign-off run of commit 7fdf368 (six cores of eight, so the CPU reads a little
-high) the rate bench took 95 s to 136 s of CPU per corner in the beam-loss channel, 12.4
-minutes over the seven corners, and 60 s to 72 s, 7.8 minutes, in the area monitor. The
-loaded 1 µA run is the costly one, 144 events with its 2.6 µA continuation and 50 s at tt in
-the beam-loss channel, about 0.35 s an event. Under the slow-switch fault the
-bench took 17.7 minutes in the beam-loss channel and 21.2 minutes in the area monitor, where
-the held trains of the faulted block ran to the rail. The stop at 0.5 V past UTP then took the
-area monitor's faulted tt corner from 245 s to 95 s with the same figures (``signoff sim`` at
-tt), which puts the seven corners at about 11 minutes, an estimate from that corner.
+Cost. In .ci/run of commit f5da594 on two cores the rate bench took 77 s to 101 s of CPU per
+corner in the beam-loss channel, 10.6 minutes over the seven corners, and 60 s to 70 s, 7.8
+minutes, in the area monitor. The loaded 1 µA run is the costly one, 144 events with its
+2.6 µA continuation and 52 s at tt in the beam-loss channel, about 0.36 s an event. Under
+the slow-switch fault the bench took 104 s to 151 s per corner, 13.3 minutes, in the
+beam-loss channel and 63 s to 81 s, 8.2 minutes, in the area monitor, where the faulted
+block's runs that ran away were stopped at 0.5 V past UTP. Before that stop the area
+monitor's faulted tt corner took 245 s, with the same figures (``signoff sim`` at tt). The
+whole .ci/run took 30 min 39 s and 53.7 minutes of CPU there.
 
 Stability
 ---------
