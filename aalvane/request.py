@@ -10,7 +10,7 @@ import yaml
 
 from aalvane import laws
 from aalvane.files import read_text
-from aalvane.units import PREFIXES, SPICE_NUMBER, UnitError, si_value
+from aalvane.units import SPICE_NUMBER, UnitError, readable, si_value
 
 FIELDS = ("name", "least_current", "greatest_current", "count_window", "supply", "count_rate_ceiling", "input_load")
 
@@ -84,24 +84,10 @@ def unique_mapping(loader, node, deep=False):
 Loader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, unique_mapping)
 
 
-def engineering(value, unit):
-    if value == 0:
-        return f"0 {unit}"
-    # windows read in seconds, never kiloseconds
-    if unit == "s" and abs(value) >= 1:
-        return f"{value:.6g} s"
-    # giga at the most
-    for exponent in range(9, min(PREFIXES) - 1, -3):
-        scale = 10.0 ** exponent
-        if abs(value) >= scale * (1 - SLACK):
-            return f"{value / scale:.6g} {PREFIXES[exponent]}{unit}"
-    return f"{value:.6g} {unit}"
-
-
 def said(field, raw, value=None):
     text = f"{field} = {raw}"
     if value is not None:
-        text += f" ({engineering(value, UNITS[field])})"
+        text += f" ({readable(value, UNITS[field])})"
     return text
 
 
@@ -154,7 +140,7 @@ def check(data):
     for field, (low, high, reason) in RANGES.items():
         if not low <= values[field] <= high:
             raise RequestError(f"{said(field, data[field], values[field])} is outside "
-                               f"{engineering(low, UNITS[field])} to {engineering(high, UNITS[field])}: {reason}")
+                               f"{readable(low, UNITS[field])} to {readable(high, UNITS[field])}: {reason}")
 
     least, greatest = values["least_current"], values["greatest_current"]
     if greatest < least:
@@ -173,8 +159,8 @@ def check(data):
     reach = qref * ceiling
     if greatest > reach * (1 + SLACK):
         raise RequestError(f"{said('greatest_current', data['greatest_current'], greatest)} is above "
-                           f"Qref·count_rate_ceiling = {engineering(reach, 'A')}, the most the counter reaches "
-                           f"with Qref = least_current·count_window = {engineering(qref, 'C')}")
+                           f"Qref·count_rate_ceiling = {readable(reach, 'A')}, the most the counter reaches "
+                           f"with Qref = least_current·count_window = {readable(qref, 'C')}")
 
     return Request(name=name, **values)
 
@@ -191,13 +177,13 @@ def read_request(path):
 
 def summary(request):
     qref = laws.qref_rule(request.least_current, request.count_window, request.count_rate_ceiling)
-    return (f"{request.name}: {engineering(request.least_current, 'A')} to "
-            f"{engineering(request.greatest_current, 'A')}, "
-            f"count window {engineering(request.count_window, 's')}, "
-            f"supply {engineering(request.supply, 'V')}, "
-            f"count-rate ceiling {engineering(request.count_rate_ceiling, 'Hz')}, "
-            f"input load {engineering(request.input_load, 'F')}, "
-            f"Qref {engineering(qref, 'C')}")
+    return (f"{request.name}: {readable(request.least_current, 'A')} to "
+            f"{readable(request.greatest_current, 'A')}, "
+            f"count window {readable(request.count_window, 's')}, "
+            f"supply {readable(request.supply, 'V')}, "
+            f"count-rate ceiling {readable(request.count_rate_ceiling, 'Hz')}, "
+            f"input load {readable(request.input_load, 'F')}, "
+            f"Qref {readable(qref, 'C')}")
 
 
 def main(argv=None):

@@ -124,3 +124,16 @@ def engineering(value, unit):
     exponent = 3 * (int(f"{rounded:e}".split("e")[1]) // 3)
     exponent = min(max(exponent, min(PREFIXES)), max(PREFIXES))
     return f"{rounded / 10 ** exponent:.4g} {PREFIXES[exponent]}{unit}"
+
+
+def readable(value, unit, slack=1e-9):
+    """Six digits with a prefix up to giga, for messages; a second or more stays in seconds."""
+    if value == 0:
+        return f"0 {unit}"
+    if unit == "s" and abs(value) >= 1:
+        return f"{value:.6g} s"
+    for exponent in range(9, min(PREFIXES) - 1, -3):
+        scale = 10.0 ** exponent
+        if abs(value) >= scale * (1 - slack):
+            return f"{value / scale:.6g} {PREFIXES[exponent]}{unit}"
+    return f"{value:.6g} {unit}"

@@ -83,3 +83,15 @@ def test_figure_without_known_suffix_is_refused(figure, message):
 def test_engineering_prefix_only_where_it_reads_well():
     assert units.engineering(2e-14, "A") == "20 fA"
     assert units.engineering(1.5e-8, "m²") == "1.5e-08 m²"
+
+
+@pytest.mark.parametrize("value, unit, text", [
+    (2e-15, "A", "2 fA"),
+    (0.999999999999e-6, "A", "1 µA"),
+    (1e12, "Hz", "1000 GHz"),
+    (100.0, "s", "100 s"),
+    (5e-6, "s", "5 µs"),
+    (0.0, "V", "0 V"),
+])
+def test_readable_values_for_messages(value, unit, text):
+    assert units.readable(value, unit) == text

@@ -86,7 +86,7 @@ fails on the last two.
 | requests/ | the range requests of the two variants |
 | aalvane/request.py | reads and checks a range request |
 | aalvane/sizing.py | sizes the block and writes build/VARIANT/devices.json, prediction.csv, prediction.md, sizes.md and benches/ |
-| aalvane/units.py | SPICE numbers with their suffixes, and the unit of each figure from its name |
+| aalvane/units.py | SPICE numbers with their suffixes, the unit of each figure from its name, and the prefixed values that sheets and messages print |
 | aalvane/sheets.py | the prediction sheet and the measured sheet from signoff's results |
 | aalvane/rate_figures.py | collects the count-rate figures of the sign-off runs and writes the datasheet tables |
 | aalvane/checks/agreement.py | holds every predicted figure to its simulated twin within 20 %, and writes build/VARIANT/measured.csv and measured.md |
