@@ -1,3 +1,4 @@
+import csv
 import os
 import re
 import shutil
@@ -7,11 +8,12 @@ import pytest
 
 from aalvane import rate_figures
 
-# The tt logs are the rate bench's lines (events, retries and cpu lines left out) from
-# `signoff sim` at tt of each variant, in build/signoff/frontend-VARIANT.sim.rate.
-# The ss and ff logs are copies of them in which deviation_1000na_noload_pct, linearity_pct
-# and linearity_2u6_pct were edited, so that ss is the worst beam-loss corner and tt the worst
-# area-monitor corner. The prediction sheets are the rate.qref lines of build/VARIANT/prediction.csv.
+# figures.csv holds, per variant and corner, the lines that the rate bench prints into its
+# command.log. The tt figures are those of `signoff sim` at tt of each variant (events, retries
+# and cpu lines left out). The ss and ff figures copy them with deviation_1000na_noload_pct,
+# linearity_pct and linearity_2u6_pct edited, so that ss is the worst beam-loss corner and tt
+# the worst area-monitor corner. The prediction sheets are the rate.qref lines of
+# build/VARIANT/prediction.csv.
 CASES = os.path.join(os.path.dirname(__file__), "cases", "rate_figures")
 VARIANTS = ("beam_loss", "area_monitor")
 CORNERS = ("tt", "ss", "ff")
@@ -31,12 +33,16 @@ def project(tmp_path):
     """A committed project folder as collect reads it after the sign-off runs of both variants."""
     (tmp_path / "signoff").mkdir()
     shutil.copyfile(os.path.join(CASES, "frontend.toml"), tmp_path / "signoff" / "frontend.toml")
+    logs = {}
+    with open(os.path.join(CASES, "figures.csv")) as handle:
+        for row in csv.DictReader(handle):
+            logs.setdefault((row["variant"], row["corner"]), []).append(f"{row['name']} = {row['value']}\n")
     for variant in VARIANTS:
         (tmp_path / "build" / variant).mkdir(parents=True)
         shutil.copyfile(os.path.join(CASES, f"{variant}_prediction.csv"), tmp_path / "build" / variant / "prediction.csv")
         for corner in CORNERS:
             log_path(tmp_path, variant, corner).parent.mkdir(parents=True)
-            shutil.copyfile(os.path.join(CASES, f"{variant}_{corner}.log"), log_path(tmp_path, variant, corner))
+            log_path(tmp_path, variant, corner).write_text("".join(logs[(variant, corner)]))
     git(tmp_path, "init", "-q")
     git(tmp_path, "add", "-A")
     git(tmp_path, "commit", "-q", "-m", "runs")
