@@ -89,7 +89,7 @@ def merge_parallel(text):
             ends = frozenset([(drain.lower(), sizes.get("ad"), sizes.get("pd")),
                               (source.lower(), sizes.get("as"), sizes.get("ps"))])
             ends = (nets[1].lower(), nets[3].lower(), ends)
-        shape = tuple(sorted((name, value.lower()) for name, value in sizes.items() if name not in JUNCTIONS or kind == "cap_cmim"))
+        shape = tuple(sorted((name, value.lower()) for name, value in sizes.items() if name not in JUNCTIONS))
         key = (cell, kind, ends, shape)
         if key in sets:
             sets[key][1] += multiplier

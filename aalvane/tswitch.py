@@ -87,32 +87,39 @@ def off_lines(device, width, length):
     return lines
 
 
+def on_deck(device, corner, temp, lengths, name, title):
+    """On-resistance of every width at these lengths, 10 mV across with the source at VCM."""
+    circuit = [f"Vdd vdd 0 {VDD:g}", f"Vcm vcm 0 {VCM:g}"]
+    control, expect = ["op"], []
+    for length in lengths:
+        for width in WIDTHS:
+            label = tag(width, length)
+            circuit += on_lines(device, width, length)
+            control += [f"let ron_{label} = {RON_VDS:g}/abs(i(vron_{label}))", f"print ron_{label}"]
+            expect.append(f"ron_{label}")
+    return spice.Deck(name=name, title=title, circuit="\n".join(circuit), control="\n".join(control),
+                      corner=corner, temp=temp, expect=tuple(expect))
+
+
 def sweep_decks(device, corner, temp):
     """Two runs: on-resistance with ngspice's usual tolerances, and leakage with gmin and abstol far below them."""
-    supplies = [f"Vdd vdd 0 {VDD:g}", f"Vcm vcm 0 {VCM:g}"]
-    on, off = list(supplies), supplies + [f"Vfar{index} far{index} 0 {level:g}" for index, level in enumerate(SWING)]
-    on_control, off_control = ["op"], ["op"]
-    on_expect, off_expect = [], []
+    off = [f"Vdd vdd 0 {VDD:g}", f"Vcm vcm 0 {VCM:g}"] + [f"Vfar{index} far{index} 0 {level:g}" for index, level in enumerate(SWING)]
+    off_control, off_expect = ["op"], []
     for length in LENGTHS:
         for width in WIDTHS:
             name = tag(width, length)
-            on += on_lines(device, width, length)
             off += off_lines(device, width, length)
-            on_control += [f"let ron_{name} = {RON_VDS:g}/abs(i(vron_{name}))", f"print ron_{name}"]
             off_control += [
                 f"let paper_{name} = abs(i(vpaper_{name}))",
                 f"let inner_{name} = abs(i(vinner_{name}))",
                 f"let outer_{name} = max(max(abs(i(vouter0_{name})), abs(i(vouter1_{name}))), abs(i(vouter2_{name})))",
                 f"print paper_{name} inner_{name} outer_{name}",
             ]
-            on_expect.append(f"ron_{name}")
             off_expect += [f"{kind}_{name}" for kind in KINDS]
     short = device.split("_")[-1]
     where = f"{device} at {corner}, {temp} C"
     return [
-        spice.Deck(name=f"{short}_on_{corner}_{temp}", title=f"T-switch on-resistance sweep of {where}",
-                   circuit="\n".join(on), control="\n".join(on_control), corner=corner, temp=temp,
-                   expect=tuple(on_expect)),
+        on_deck(device, corner, temp, LENGTHS, f"{short}_on_{corner}_{temp}", f"T-switch on-resistance sweep of {where}"),
         spice.Deck(name=f"{short}_off_{corner}_{temp}", title=f"T-switch leakage sweep of {where}",
                    circuit="\n".join(off), control="\n".join(off_control), corner=corner, temp=temp,
                    leakage=True, expect=tuple(off_expect)),
@@ -121,17 +128,8 @@ def sweep_decks(device, corner, temp):
 
 def typical_deck(device):
     """On-resistance at tt and 27 C over the long lengths as well."""
-    lines = [f"Vdd vdd 0 {VDD:g}", f"Vcm vcm 0 {VCM:g}"]
-    control, expect = ["op"], []
-    for length in TYPICAL_LENGTHS:
-        for width in WIDTHS:
-            name = tag(width, length)
-            lines += on_lines(device, width, length)
-            control += [f"let ron_{name} = {RON_VDS:g}/abs(i(vron_{name}))", f"print ron_{name}"]
-            expect.append(f"ron_{name}")
-    short = device.split("_")[-1]
-    return spice.Deck(name=f"{short}_on_typical", title=f"On-resistance of {device} at tt, 27 C, long devices included",
-                      circuit="\n".join(lines), control="\n".join(control), corner="tt", temp=27, expect=tuple(expect))
+    return on_deck(device, "tt", 27, TYPICAL_LENGTHS, f"{device.split('_')[-1]}_on_typical",
+                   f"On-resistance of {device} at tt, 27 C, long devices included")
 
 
 def sweep(folder, jobs=None):
@@ -207,37 +205,34 @@ def build_fit(figures):
     }
     for device in DEVICES:
         ron = worst(figures, device, 85, "ron", max)
-        entry = {"ron": {"temp": 85, "corners": sorted({corner for corner, _ in ron.values()}), "by_length": {}}, "leakage": {}}
-        for length in LENGTHS:
-            points = [significant(ron[(w, length)][1]) for w in WIDTHS]
-            coefficients, residual = fit_log([w / 1e-6 for w in WIDTHS], points)
-            entry["ron"]["by_length"][significant(length)] = {
-                "c": [significant(c, 6) for c in coefficients], "residual": significant(residual, 2),
-                "points": [significant(p) for p in points],
-            }
+        rounded = {geometry: significant(value) for geometry, (_, value) in ron.items()}
+        entry = {"ron": {"temp": 85, "corners": sorted({corner for corner, _ in ron.values()}),
+                         "by_length": fitted(LENGTHS, lambda w, l: w / 1e-6, rounded)},
+                 "leakage": {}}
         for kind in KINDS:
             entry["leakage"][kind] = {}
             for temp in TEMPERATURES:
                 leak = worst(figures, device, temp, kind, max)
-                block = {"corners": sorted({corner for corner, _ in leak.values()}), "by_length": {}}
-                for length in LENGTHS:
-                    points = [significant(leak[(w, length)][1]) for w in WIDTHS]
-                    coefficients, residual = fit_log([significant(ron[(w, length)][1]) / 1e3 for w in WIDTHS], points)
-                    block["by_length"][significant(length)] = {
-                        "c": [significant(c, 6) for c in coefficients], "residual": significant(residual, 2),
-                        "points": [significant(p) for p in points],
-                    }
-                entry["leakage"][kind][temp] = block
-        entry["ron_typical"] = {"temp": 27, "corners": ["tt"], "by_length": {}}
-        for length in TYPICAL_LENGTHS:
-            points = [significant(figures[device]["typical"][(w, length)]) for w in WIDTHS]
-            coefficients, residual = fit_log([w / 1e-6 for w in WIDTHS], points)
-            entry["ron_typical"]["by_length"][significant(length)] = {
-                "c": [significant(c, 6) for c in coefficients], "residual": significant(residual, 2),
-                "points": [significant(p) for p in points],
-            }
+                entry["leakage"][kind][temp] = {
+                    "corners": sorted({corner for corner, _ in leak.values()}),
+                    "by_length": fitted(LENGTHS, lambda w, l: rounded[(w, l)] / 1e3,
+                                        {geometry: significant(value) for geometry, (_, value) in leak.items()}),
+                }
+        typical = {geometry: significant(value) for geometry, value in figures[device]["typical"].items()}
+        entry["ron_typical"] = {"temp": 27, "corners": ["tt"], "by_length": fitted(TYPICAL_LENGTHS, lambda w, l: w / 1e-6, typical)}
         fit["devices"][device] = entry
     return fit
+
+
+def fitted(lengths, abscissa, points):
+    """{length: coefficients, residual and points} of the quadratic fit over the widths at each length."""
+    block = {}
+    for length in lengths:
+        values = [points[(w, length)] for w in WIDTHS]
+        coefficients, residual = fit_log([abscissa(w, length) for w in WIDTHS], values)
+        block[significant(length)] = {"c": [significant(c, 6) for c in coefficients], "residual": significant(residual, 2),
+                                      "points": values}
+    return block
 
 
 def write_fit(fit, path):

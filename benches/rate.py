@@ -95,7 +95,7 @@ def plan(values, current, loaded, stretch=None, longer=1, finer=1):
     return tstep, tswitch + HOLD_SPACINGS[bool(loaded)] * values["spacing"], tswitch
 
 
-def deck(template, header, cells, current, loaded, tstep, tstop, tswitch, stretch):
+def deck(template, header, cells, current, loaded, tstep, tstop, tswitch, stretch, runaway_level):
     title, _, body = template.partition("\n")
     if not body.strip():
         raise BenchError("the rate template has no circuit")
@@ -105,7 +105,7 @@ def deck(template, header, cells, current, loaded, tstep, tstop, tswitch, stretc
         f".param iin={current:.6g} istep={after:.6g} tswitch={tswitch:.9g} trst={RESET_FALL:g} tjoin={JOIN:g} loaded={int(loaded)}",
         body.rstrip(), "",
         ".control",
-        f"stop when v(out) > {float(parameters(template)['utp']) + RUNAWAY:.6g} when time < {tswitch:.9g}",
+        f"stop when v(out) > {runaway_level:.6g} when time < {tswitch:.9g}",
         f"tran {tstep:.6g} {tstop:.9g}",
         "eprint start > events.txt",
         "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
@@ -166,7 +166,7 @@ def point(template, values, header, cells, folder, current, loaded, stretch=None
     cpu = 0.0
     for attempt in range(RETRIES + 1):
         tstep, tstop, tswitch = plan(values, current, loaded, stretch, LONGER ** attempt, finer)
-        text = deck(template, header, cells, current, loaded, tstep, tstop, tswitch, stretch)
+        text = deck(template, header, cells, current, loaded, tstep, tstop, tswitch, stretch, values["utp"] + RUNAWAY)
         events, wave, seconds = simulate(name, text, folder)
         cpu += seconds
         starts = rate.read_events(events, "start")
