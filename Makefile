@@ -8,7 +8,7 @@ VARIANTS := beam_loss area_monitor
 VARIANT ?= beam_loss
 CELLS := ota tswitch integrator
 TABLES := tswitch_fit.yaml hv_devices.csv
-SIZING := $(addprefix aalvane/,sizing.py request.py laws.py rate.py sheets.py units.py devices.py devicetable.py tswitch.py files.py) \
+SIZING := $(addprefix aalvane/,sizing.py request.py laws.py rate.py sheets.py units.py devices.py devicetable.py tswitch.py files.py layout/placement.py) \
 	$(addprefix tables/,$(TABLES)) $(wildcard benches/*.sp)
 
 VENV := .venv
@@ -16,7 +16,7 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 
-.PHONY: all views devices netlist gds tables update-tables plot rate-figures check test signoff agreement clean
+.PHONY: all views devices netlist gds tables update-tables plot rate-figures check test signoff agreement centroid clean picture
 
 all: $(addprefix build/tables/,$(TABLES)) $(foreach v,$(VARIANTS),build/$(v)/devices.json $(foreach c,$(CELLS),build/$(v)/netlist/$(c).spice build/$(v)/gds/$(c).gds))
 
@@ -73,13 +73,19 @@ $(foreach c,$(CELLS),build/%/netlist/$(c).spice) &: build/%/devices.json aalvane
 	$(PYTHON) -m aalvane.netlist $< build/$*/netlist
 
 # The kit's PCell library writes fixed names under TMPDIR when it loads, so every run gets its own.
-$(foreach c,$(CELLS),build/%/gds/$(c).gds) &: build/%/devices.json aalvane/devices.py aalvane/units.py $(wildcard aalvane/layout/*.py)
+$(foreach c,$(CELLS),build/%/gds/$(c).gds) &: build/%/devices.json aalvane/devices.py aalvane/units.py $(filter-out aalvane/layout/picture.py,$(wildcard aalvane/layout/*.py))
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r aalvane/layout/generate.py -rd devices=$< -rd out=build/$*/gds; status=$$?; rm -rf $$scratch; exit $$status
+
+# integrator layout pictures for the documents
+picture: $(foreach v,$(VARIANTS),build/$(v)/gds/integrator.gds doc/integrator_$(v).png)
+
+doc/integrator_%.png: build/%/gds/integrator.gds aalvane/layout/picture.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r aalvane/layout/picture.py -rd gds=$< -rd out=$@; status=$$?; rm -rf $$scratch; exit $$status
 
 # Tests and sign-off. The tests and the two sign-off runs go side by side, because each on its
 # own leaves a core idle for long stretches (extraction, LVS, a fault's build, the last corner).
 check: | $(VENV)/done
-	$(MAKE) --no-print-directory -j3 --output-sync=target test agreement
+	$(MAKE) --no-print-directory -j3 --output-sync=target test agreement centroid
 
 # some tests simulate the extracted block, so they need every view built first
 test: all | $(VENV)/done
@@ -92,6 +98,12 @@ signoff-%: all
 	start=$$(date +%s); $(SIGNOFF) run signoff/frontend.toml -D variant=$* | tee build/signoff-$*.out; \
 	echo "signoff of $* took $$(( $$(date +%s) - start )) s"
 	tail -n 1 build/signoff-$*.out | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+
+# every matched group of each variant's GDS within a tenth of its unit pitch of one centroid
+centroid: $(addprefix centroid-,$(VARIANTS))
+
+centroid-%: all
+	$(KLAYOUT) -zz -r aalvane/checks/centroid.py -rd devices=build/$*/devices.json -rd gds=build/$*/gds
 
 # every predicted figure against its simulated twin; exits 1 on a miss that signoff/pending does not list
 agreement: $(addprefix agreement-,$(VARIANTS))

@@ -133,7 +133,7 @@ def check_cell(cell, body, known):
     for field in ("ports", "devices"):
         if field not in body:
             raise DeviceListError(f"cell {cell}: field '{field}' is missing")
-    unknown = sorted(set(body) - {"ports", "devices", "instances"})
+    unknown = sorted(set(body) - {"ports", "devices", "instances", "matched"})
     if unknown:
         raise DeviceListError(f"cell {cell}: unknown field '{unknown[0]}'")
     ports = body["ports"]
@@ -168,11 +168,27 @@ def check_cell(cell, body, known):
     result = {"ports": list(ports), "devices": devices}
     if placed:
         result["instances"] = placed
+    if "matched" in body:
+        result["matched"] = check_matched(cell, body["matched"], devices)
     return result
 
 
+def check_matched(cell, matched, devices):
+    """The groups that must share a centroid: each named once, each a group of this cell's own devices."""
+    if not isinstance(matched, list) or not all(isinstance(group, str) and NET.match(group) for group in matched):
+        raise DeviceListError(f"cell {cell}: field 'matched' must be a list of group names")
+    groups = {device["group"] for device in devices}
+    for group in matched:
+        if matched.count(group) > 1:
+            raise DeviceListError(f"cell {cell}: field 'matched' names group {group} twice")
+        if group not in groups:
+            raise DeviceListError(f"cell {cell}: field 'matched' names group {group}, which no device of the cell is in")
+    return list(matched)
+
+
 def flatten(data, cell, prefix="", nets=None):
-    """The devices of a cell with every instance expanded, named as extraction names them (x1/n is x1_n)."""
+    """The devices of a cell with every instance expanded, named as extraction names them (x1/n is x1_n).
+    Names and groups both take the instance's prefix, so the reset switch's series group is Xreset_series."""
     body = data["cells"][cell]
     nets = nets or {}
 
@@ -181,13 +197,22 @@ def flatten(data, cell, prefix="", nets=None):
 
     devices = []
     for device in body["devices"]:
-        copy = dict(device, name=f"{prefix}{device['name']}")
+        copy = dict(device, name=f"{prefix}{device['name']}", group=f"{prefix}{device['group']}")
         copy["terminals"] = {pin: outer(net) for pin, net in device["terminals"].items()}
         devices.append(copy)
     for instance in body.get("instances", []):
         inner = {port: outer(net) for port, net in instance["nets"].items()}
         devices += flatten(data, instance["cell"], f"{prefix}X{instance['name']}_", inner)
     return devices
+
+
+def matched_groups(data, cell, prefix=""):
+    """The matched groups of a cell and of every instance in it, flattened as flatten names them, in order."""
+    body = data["cells"][cell]
+    groups = [f"{prefix}{group}" for group in body.get("matched", [])]
+    for instance in body.get("instances", []):
+        groups += matched_groups(data, instance["cell"], f"{prefix}X{instance['name']}_")
+    return groups
 
 
 def read_source(path):

@@ -35,6 +35,10 @@ STATE = re.compile(r"[01U][srzu]")
 WAVE_HEADER = ["time", "v(in)", "v(out)"]
 
 
+# least slope of the loaded line, as a share of the unloaded line's, at which the loaded sweep still counts
+COUNTING_SLOPE = 0.5
+
+
 class RateError(ValueError):
     pass
 
@@ -447,13 +451,22 @@ def figures(currents, unloaded, loaded, stretch_unloaded, stretch_loaded, stretc
     stretched = np.append(currents, stretch_current)
     plain_stretched = fit(stretched, np.append(unloaded, stretch_unloaded), f"{where}, unloaded sweep with the stretch")
     load_stretched = fit(stretched, np.append(loaded, stretch_loaded), f"{where}, loaded sweep with the stretch")
-    if load.slope <= 0:
-        raise RateError(f"{where}: the loaded sweep's slope is {laws.show(load.slope, 'Hz/A')}, not positive")
+    if plain.slope <= 0:
+        raise RateError(f"{where}: the unloaded sweep's slope is {laws.show(plain.slope, 'Hz/A')}, not positive")
+
+    # A loaded sweep held at the ceiling at every current fits a flat line with no deviation. A loaded
+    # line less than half as steep as the unloaded one no longer counts the current, so the loaded
+    # sweep is held to the unloaded sweep's line instead, which it misses by as much as the load has
+    # broken the count. The clean blocks' two slopes agree within 1 %.
+    load_pct, qref = load.worst_pct, 1 / load.slope if load.slope >= COUNTING_SLOPE * plain.slope else None
+    if qref is None:
+        line = plain.intercept + plain.slope * currents
+        load_pct, qref = float(np.max(np.abs(100 * (loaded - line) / line))), 1 / plain.slope
 
     return {
-        "linearity_pct": max(plain.worst_pct, load.worst_pct),
-        "linearity_load_pct": load.worst_pct,
+        "linearity_pct": max(plain.worst_pct, load_pct),
+        "linearity_load_pct": load_pct,
         "linearity_2u6_pct": max(plain_stretched.worst_pct, load_stretched.worst_pct),
-        "qref": 1 / load.slope,
+        "qref": qref,
         "qref_noload": float(currents[-1] / unloaded[-1]),
     }

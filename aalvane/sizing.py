@@ -16,6 +16,7 @@ from scipy.optimize import brentq
 from aalvane import devicetable, laws, rate, sheets, tswitch
 from aalvane.devices import LIMITS, check, cmim_capacitance, write_json
 from aalvane.files import write_text
+from aalvane.layout import placement
 from aalvane.request import RequestError, read_request
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -147,6 +148,22 @@ def fingered(width, fingers=None):
     return round(finger * fingers, 12), fingers
 
 
+def paired(width):
+    """fingered, with an even finger count, so that a matched pair splits evenly over the placer's two rows."""
+    width, fingers = fingered(width)
+    if fingers % placement.ROWS:
+        width, fingers = fingered(width, fingers + placement.ROWS - fingers % placement.ROWS)
+    return width, fingers
+
+
+def dummies(cell, devices, matched):
+    """The dummies that the placement rule asks for the matched groups."""
+    try:
+        return placement.dummies(cell, devices, matched)
+    except placement.PlacementError as error:
+        raise SizingError(str(error)) from None
+
+
 def mos(name, kind, terminals, width, length, fingers, group):
     return {"name": name, "kind": kind, "terminals": terminals, "w": width, "l": length,
             "fingers": fingers, "multiplier": 1, "group": group}
@@ -197,9 +214,11 @@ def size_capacitors(sizing, fit_gm1):
     served = float(laws.GM1_RULE.solve("Cf", gm1=fit_gm1, CL=CL, Vref=VREF))
     cf_least = max(swing, overshoot, served)
     cf_units = math.ceil(cf_least / unit - 1e-9)
+    cf_units += cf_units % 2
     cf = sizing.note("cf", cf_units * unit, "F",
-                     f"{cf_units} units, the fewest over Qref/{SWING_PER_EVENT} V, Ilin·Td/{OVERSHOOT_LIMIT} V "
-                     f"and the Cf at which gm1 = {fit_gm1 * 1e6:.0f} µS meets the curvature budget")
+                     f"{cf_units} units, the fewest even count over Qref/{SWING_PER_EVENT} V, Ilin·Td/{OVERSHOOT_LIMIT} V "
+                     f"and the Cf at which gm1 = {fit_gm1 * 1e6:.0f} µS meets the curvature budget; even, so that "
+                     f"Cf's units stand in pairs about the array's centre")
     sizing.note("vth", laws.THRESHOLD.solve("Vth", Vcm=VCM, Qref=qref, Cf=cf, Td=TD), "V",
                 "Vth = Vcm + Qref/Cf + Ilin·Td/Cf + margin")
     return units, cf_units
@@ -284,16 +303,14 @@ def size_ota(sizing):
     # input pair from the gm1 rule at half the tail
     gm1 = sizing.note("gm1", laws.GM1_RULE.solve("gm1", CL=CL, Cf=cf, Vref=VREF), "S",
                       "gm1 = Ilin·(1 + CL/Cf)/(budget·Vref)")
-    pair_w, pair_fingers = fingered(width_for("pair", tail / 2, gm1 / (tail / 2)))
-    pair_fingers += pair_fingers % 2
-    pair_w, _ = fingered(pair_w, pair_fingers)
+    pair_w, pair_fingers = paired(width_for("pair", tail / 2, gm1 / (tail / 2)))
 
     # mirror units and their multiples
     tail_unit, tail_fingers = fingered(width_for("tail", IBIAS, ROLES["tail"][2]))
     sink_unit, sink_fingers = fingered(width_for("sink", IBIAS, ROLES["sink"][2]))
-    casn_w, casn_fingers = fingered(width_for("cascode_n", branch, ROLES["cascode_n"][2]))
-    mirror_w, mirror_fingers = fingered(width_for("mirror", branch, ROLES["mirror"][2]))
-    casp_w, casp_fingers = fingered(width_for("cascode_p", branch, ROLES["cascode_p"][2]))
+    casn_w, casn_fingers = paired(width_for("cascode_n", branch, ROLES["cascode_n"][2]))
+    mirror_w, mirror_fingers = paired(width_for("mirror", branch, ROLES["mirror"][2]))
+    casp_w, casp_fingers = paired(width_for("cascode_p", branch, ROLES["cascode_p"][2]))
 
     # cascode gate diodes leave Vdsat plus the margin across the sinks and the mirror
     sink_gm_id, sink_point = actual("sink", SINK_UNITS * IBIAS, SINK_UNITS * sink_unit)
@@ -331,7 +348,7 @@ def size_ota(sizing):
         mos("MP6", p, {"d": "OUT", "g": "VCP", "s": "P2", "b": "VDD"}, casp_w, length["cascode_p"], casp_fingers, "cascode_p"),
 
         # bias from IBIAS, one unit in each branch
-        mos("MNB1", n, {"d": "IBIAS", "g": "IBIAS", "s": "VSS", "b": "VSS"}, sink_unit, length["sink"], sink_fingers, "sink"),
+        mos("MNB1", n, {"d": "IBIAS", "g": "IBIAS", "s": "VSS", "b": "VSS"}, sink_unit, length["sink"], sink_fingers, "bias"),
         mos("MNB2", n, {"d": "VBP", "g": "IBIAS", "s": "VSS", "b": "VSS"}, sink_unit, length["sink"], sink_fingers, "bias"),
         mos("MNB3", n, {"d": "VCP", "g": "IBIAS", "s": "VSS", "b": "VSS"}, sink_unit, length["sink"], sink_fingers, "bias"),
         mos("MPB1", p, {"d": "VBP", "g": "VBP", "s": "VDD", "b": "VDD"}, tail_unit, length["tail"], tail_fingers, "tail"),
@@ -341,7 +358,11 @@ def size_ota(sizing):
         mos("MNC", n, {"d": "VCN", "g": "VCN", "s": "VSS", "b": "VSS"}, diode_n_w, length["diode_n"], 1, "bias"),
         mos("MPC", p, {"d": "VCP", "g": "VCP", "s": "VDD", "b": "VDD"}, diode_p_w, length["diode_p"], 1, "bias"),
     ]
-    sizing.devices["ota"] = {"ports": ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"], "devices": devices}
+    # the pairs whose match sets the offset, in two-dimensional common centroid with their dummies; the
+    # ratioed bias mirrors (MNB1 to MN1 and MN2, MPB1 to MP0) set bias currents only and are drawn whole
+    matched = ["sink", "cascode_n", "load_mirror", "cascode_p", "input_pair"]
+    devices += dummies("ota", devices, matched)
+    sizing.devices["ota"] = {"ports": ["INP", "INN", "OUT", "IBIAS", "VDD", "VSS"], "devices": devices, "matched": matched}
 
     # small-signal figures at tt from the tables, each device's gm/gds at its own Vds with OUT at VCM
     pair_gm_id, pair_point = actual("pair", tail / 2, pair_w)
@@ -536,6 +557,10 @@ def size_integrator(sizing, cref_units, cf_units, length, strong_w, strong_finge
             {"name": "cal", "cell": "tswitch", "nets": {"A": "TOP", "B": "CAL_OUT", "EN": "INJ_CAL", **supplies}},
         ],
     }
+    # Cref's units at the array's centre and Cf's about them, in a ring of dummy units
+    integrator = sizing.devices["integrator"]
+    integrator["matched"] = ["capacitors"]
+    integrator["devices"] += dummies("integrator", integrator["devices"], integrator["matched"])
     for instance in sizing.devices["integrator"]["instances"]:
         order = sizing.devices[instance["cell"]]["ports"]
         instance["nets"] = {port: instance["nets"][port] for port in order}

@@ -124,7 +124,9 @@ The tool applies the laws of doc/laws.rst in this order. Qref is the most whole 
 Cref with Cref·Vref ≤ Ileast·T that still counts 1 µA within the count-rate ceiling. Cf is the
 fewest units over Qref/0.5 V, the comparator overshoot Ilin·Td/0.1 V, and the Cf at which the
 input pair's gm1 (gm/ID = 15 S/A at 20 µA, 300 µS) meets the 0.5 % curvature budget,
-Cf = CL/(gm1·budget·Vref/Ilin − 1). That last term sets Cf at 4 pF for both variants. The OTA is
+Cf = CL/(gm1·budget·Vref/Ilin − 1), rounded up to an even count so that Cf's units stand in
+pairs about the centre of the capacitor array (doc/layout.rst). That last term sets Cf at 4 pF
+for both variants, 41 units, and the even count 42. The OTA is
 sized from the gm/ID tables. The switches come from the T-switch fit: the dump path (MHIGH and
 the two series devices of the dump T-switch, with MHIGH counted at twice its fitted Ron
 because the fit holds Ron at VCM and MHIGH passes VREFH) must settle to 0.1 % (7 τ) within
@@ -151,38 +153,38 @@ least width on the 10 nm grid that meets Ron (1 µm at the least).
      - 199.9 fC
      - 999.6 fC
    * - Cf
-     - 41 units, 4.098 pF
-     - 41 units, 4.098 pF
+     - 42 units, 4.198 pF
+     - 42 units, 4.198 pF
    * - VTH
-     - 1.2860 V
-     - 1.4811 V
+     - 1.2845 V
+     - 1.4750 V
    * - gm1 by the rule, and of the drawn pair (tt table)
-     - 297.6 µS
-     - 297.6 µS
-   * - τ0 (Cin 0.50 pF), τload
+     - 295.3 µS
+     - 295.3 µS
+   * - τ0 (Cin 0.48 pF), τload
      - 9.2 ns, 0.51 µs
      - 9.2 ns, 5.0 µs
    * - T-switch series and tie NMOS, W/L
-     - 2.05/0.45 µm and 1.03/0.45 µm
+     - 2.02/0.45 µm and 1.01/0.45 µm
      - 1.00/0.50 µm and 1.00/0.50 µm
    * - MTIE, MLOW, MHIGH, W/L
-     - 4.10/0.45 µm
+     - 4.04/0.45 µm
      - 2.00/0.50 µm
    * - switch Ron, fit at ss and 85 °C
-     - 1.56 kΩ
+     - 1.58 kΩ
      - 3.79 kΩ
    * - dump step
      - 60.0 ns
-     - 162.6 ns
+     - 162.3 ns
    * - one event and its spacing
      - 80.0 ns in 100 ns
-     - 182.6 ns in 500 ns
+     - 182.3 ns in 500 ns
    * - recharge 7·Ron·Cref and the idle time
      - 4.4 ns in 20 ns
      - 53 ns in 317 ns
    * - bench comparator: R2 beside R1 = 100 kΩ, UTP and LTP
-     - 290 Ω, 1.2860 V and 1.2765 V (9.54 mV)
-     - 1500 Ω, 1.4811 V and 1.4323 V (48.77 mV)
+     - 280 Ω, 1.2845 V and 1.2753 V (9.21 mV)
+     - 1460 Ω, 1.4750 V and 1.4275 V (47.49 mV)
 
 The OTA is the same in both variants, because gm1 depends only on Cf and the 2 pF load on OUT.
 build/VARIANT/sizes.md lists every sized quantity with its rule, and build/VARIANT/devices.json
@@ -724,9 +726,10 @@ switch's Ron with the input capacitance costs a degree or two against the integr
 Layout
 ------
 
-The generator draws the block flat: the NMOS row, a Metal3 channel with one track per net, the
-PMOS wells above it, and the Cf and Cref arrays to the right, each with its bottom plates
-joined on Metal5 and its top plates on TopMetal1. The block measures 333.3 µm by 47.0 µm
-(15,671 µm²) in both variants. DRC and LVS are clean for ota, tswitch and integrator in both
-runs. The common-centroid placement, the dummies, the guard ring and the router come later
-and stand in signoff/pending.
+The generator draws the block flat in four bands of two rows, each pair of rows about its own
+Metal3 channel, with the summing node's devices in the top two bands and the Cf and Cref units
+in one common-centroid array to the right (doc/layout.rst). The OTA's input pair, sinks, load
+mirror and cascodes stand in common centroid, ABBA over BAAB, with dummies. The block measures
+213.09 µm by 141.14 µm (30,075 µm²) for the beam-loss channel and 223.10 µm by 141.14 µm
+(31,488 µm²) for the area monitor. DRC and LVS are clean for ota, tswitch and integrator in
+both variants. The guard ring and our own router come later and stand in signoff/pending.

@@ -54,7 +54,7 @@ Operating point
      - Current at tt
    * - input pair
      - MP1, MP2
-     - 134.12/1, 14
+     - 130.90/1, 14
      - 20.5 µA each
    * - tail
      - MP0
@@ -66,7 +66,7 @@ Operating point
      - 39.4 µA each
    * - NMOS cascodes
      - MN3, MN4
-     - 24.78/1.2, 3
+     - 24.80/1.2, 4
      - 18.9 µA each
    * - PMOS mirror
      - MP3, MP4
@@ -74,15 +74,19 @@ Operating point
      - 18.9 µA each
    * - PMOS cascodes
      - MP5, MP6
-     - 40.35/1, 5
+     - 40.38/1, 6
      - 18.9 µA each
    * - bias
      - MNB1 to MNB3, MPB1, MPB2, MNC, MPC
      - 12.16/4, 9.89/2, 2.08/4, 5.04/4
      - 10.0 µA to 10.3 µA per branch
 
-The currents are from a schematic-level operating point of the sized OTA as a follower at tt,
-where gm1 reads 301 µS.
+The sizes are the tool's. The currents are from a schematic-level operating point of the OTA
+as a follower at tt, run on the sizes before the common-centroid placement (pair 134.12/1, NMOS
+cascodes in 3 fingers, PMOS cascodes in 5), where gm1 read 301 µS. It was not run again on the
+present sizes, which differ by 2.4 % in the pair's width and by less than 0.2 % elsewhere. The
+placement asks an even finger count of every matched pair (doc/layout.rst), and Cf's even unit
+count lowers gm1 by the rule.
 
 The following margins come from schematic-level operating points at the seven corners of the
 first hand sizes (pair 144/1, sinks 48/4, mirror 32/1.5), which the tool's sizes follow within

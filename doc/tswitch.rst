@@ -41,11 +41,11 @@ doc/integrator.rst), and one size serves every T-switch of the block.
      - Beam-loss channel, W/L (µm)
    * - MSA, MSB
      - series pair
-     - 2.05/0.45
+     - 2.02/0.45
      - 1.00/0.50
    * - MT
      - tie from MID to VCM
-     - 1.03/0.45
+     - 1.01/0.45
      - 1.00/0.50
    * - MPI, MNI
      - inverter for ENB
@@ -181,7 +181,8 @@ corners.
 
 The current is the junctions of the two diffusions on IN. study/junction_leak.sh simulates
 one such diffusion alone: 0.504 fA for the beam-loss channel's 1.00/0.50 µm device and
-0.983 fA for the area monitor's 2.05/0.45 µm device at tt, so twice these, 1.008 fA and
+0.983 fA for the area monitor's 2.05/0.45 µm device at tt (its size before the common-centroid
+placement, which moved it to 2.02/0.45 µm through gm1), so twice these, 1.008 fA and
 1.965 fA, match the bench at tt to the third digit. tests/test_leak.py makes the same
 comparison on the fixed-size integrator (4 µm switches) in every test run.
 

@@ -4,6 +4,7 @@ import shutil
 import subprocess
 
 import pytest
+import yaml
 
 from aalvane.devices import flatten, read_source
 
@@ -111,3 +112,31 @@ def test_undrawable_list_is_refused_and_writes_nothing(tmp_path, case, words):
     for word in words:
         assert word in run.stderr
     assert not (tmp_path / "gds").exists() or not list((tmp_path / "gds").iterdir())
+
+
+def test_matched_groups_are_drawn_unit_by_unit_with_their_dummies(tmp_path):
+    run = generate(tmp_path, "matched.yaml")
+    assert run.returncode == 0, run.stderr
+    devices = probe(tmp_path, "integrator")["devices"]
+    counts = {name: devices.count(name) for name in set(devices)}
+    assert counts["Xota_MP1"] == counts["Xota_MP2"] == 4
+    assert counts["Xota_MN1"] == counts["Xota_MP3"] == 2
+    assert counts["Xota_MD_pair"] == counts["Xota_MD_load"] == counts["Xota_MD_sink"] == 4
+    assert (counts["CF"], counts["CREF"], counts["CD_caps"]) == (4, 2, 24)
+    assert counts["Xota_MP0"] == counts["Xreset_MSB"] == 1
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"fingers": 2, "w": "4u"}, ["cell ota, group pair", "'fingers'", "can't share a centroid"]),
+    ({"l": "2u"}, ["cell ota, group pair", "'l'"]),
+])
+def test_unmatched_pair_is_refused_naming_its_group(tmp_path, change, words):
+    data = yaml.safe_load(open(os.path.join(CASES, "matched.yaml")))
+    data["cells"]["ota"]["devices"][1].update(change)
+    (tmp_path / "case.yaml").write_text(yaml.safe_dump(data, sort_keys=False))
+    run = klayout(tmp_path, "aalvane/layout/generate.py", "-rd", f"devices={tmp_path / 'case.yaml'}",
+                  "-rd", f"out={tmp_path / 'gds'}")
+    assert run.returncode == 1
+    for word in words:
+        assert word in run.stderr
+    assert not (tmp_path / "gds").exists()

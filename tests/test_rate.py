@@ -360,6 +360,27 @@ def test_qref_from_rates_of_i_over_q():
     assert found["linearity_2u6_pct"] == pytest.approx(0, abs=1e-9)
 
 
+def test_loaded_sweep_held_flat_is_held_to_the_unloaded_line():
+    # every loaded run held at 2.5 MHz: against the unloaded line I/Q the 10 nA point (100 kHz on a
+    # 100 fC Qref) reads 2400 % high, and Qref is taken from the unloaded line
+    ideal = CURRENTS / CHARGE
+    found = rate.figures(CURRENTS, ideal, np.full(CURRENTS.shape, 2.5e6), 2.6e6, 2.6e6, 2.6e-6)
+    assert found["linearity_load_pct"] == pytest.approx(100 * (2.5e6 - CURRENTS[0] / CHARGE) / (CURRENTS[0] / CHARGE), rel=1e-6)
+    assert found["linearity_pct"] == found["linearity_load_pct"]
+    assert found["qref"] == pytest.approx(CHARGE, rel=1e-9, abs=0)
+
+    # a loaded line just steeper than half the unloaded one still counts, just less steep does not
+    for share, counts in ((0.51, True), (0.49, False)):
+        straight = 0.5e5 + share * CURRENTS / CHARGE
+        found = rate.figures(CURRENTS, ideal, straight, 2.6e6, 2.6e6, 2.6e-6)
+        assert (found["linearity_load_pct"] < 1e-6) is counts
+        assert found["qref"] == pytest.approx(CHARGE / share if counts else CHARGE, rel=1e-6, abs=0)
+
+    # an unloaded sweep that falls is refused
+    with pytest.raises(rate.RateError, match="unloaded sweep's slope is .* not positive"):
+        rate.figures(CURRENTS, 2e6 - 0.5 * ideal, ideal, 2.6e6, 2.6e6, 2.6e-6)
+
+
 def test_figures_refuse_descending_currents_and_a_zero_rate():
     with pytest.raises(rate.RateError, match="current 2 = 2e-07 A does not ascend from 5e-07 A"):
         rate.figures(CURRENTS[[0, 2, 1, 3]], CURRENTS / CHARGE, CURRENTS / CHARGE, 2.6e6, 2.6e6, 2.6e-6)

@@ -33,17 +33,18 @@ def prediction(result, figure):
 def test_capacitors_against_hand_calculation(beam, area):
     # 8.11 um square unit: 1.5 fF/um2 x 65.77 um2 + 40 aF/um x 32.44 um
     unit = 1.5e-15 * 8.11 ** 2 + 40e-18 * 4 * 8.11
-    assert beam.value("c_unit") == pytest.approx(unit, rel=1e-9)
-    assert beam.value("qref") == pytest.approx(10 * unit * 1.0, rel=1e-9)
-    assert area.value("qref") == pytest.approx(2 * unit * 1.0, rel=1e-9)
+    # approx takes 1e-12 as its absolute tolerance unless told, which would pass any picofarad
+    assert beam.value("c_unit") == pytest.approx(unit, rel=1e-9, abs=0)
+    assert beam.value("qref") == pytest.approx(10 * unit * 1.0, rel=1e-9, abs=0)
+    assert area.value("qref") == pytest.approx(2 * unit * 1.0, rel=1e-9, abs=0)
 
-    # Cf: gm1 = 300 uS serves Cf = CL/(gm1·budget·Vref/Ilin − 1) = 2 pF/0.5 = 4 pF, so 41 units
-    assert beam.value("cf") == pytest.approx(41 * unit, rel=1e-9)
-    assert [d["multiplier"] for d in beam.devices["integrator"]["devices"][:2]] == [41, 10]
+    # Cf: gm1 = 300 uS serves Cf = CL/(gm1·budget·Vref/Ilin − 1) = 2 pF/0.5 = 4 pF, so 41 units, and 42 for an even count
+    assert beam.value("cf") == pytest.approx(42 * unit, rel=1e-9, abs=0)
+    assert [d["multiplier"] for d in beam.devices["integrator"]["devices"][:2]] == [42, 10]
 
 
 def test_threshold_and_gm1_against_hand_calculation(beam, area):
-    cf = 41 * (1.5e-15 * 8.11 ** 2 + 40e-18 * 4 * 8.11)
+    cf = 42 * (1.5e-15 * 8.11 ** 2 + 40e-18 * 4 * 8.11)
     assert beam.value("vth") == pytest.approx(1.2 + 0.9996e-12 / cf + 1e-6 * 50e-9 / cf + 0.025, rel=1e-4)
     assert area.value("vth") == pytest.approx(1.2 + 0.19992e-12 / cf + 1e-6 * 50e-9 / cf + 0.025, rel=1e-4)
     assert beam.value("gm1") == pytest.approx(1e-6 * (1 + 2e-12 / cf) / 0.005, rel=1e-6)
@@ -153,7 +154,7 @@ def test_least_leaky_switch_in_both_orders(short_leak, long_leak, chosen):
     assert length == chosen
     assert width == pytest.approx(3.17e-6, rel=1e-9)
     assert ron == pytest.approx(10 ** 3.5 / 3.17, rel=1e-9)
-    assert leak == pytest.approx(1e-15, rel=0.01)
+    assert leak == pytest.approx(1e-15, rel=0.01, abs=0)
 
 
 def test_switch_beyond_the_fitted_widths_is_none():
@@ -215,3 +216,30 @@ def test_series_stack_splits_at_the_kits_longest_gate(length, count, each):
     for first, second in zip(stack, stack[1:]):
         assert first["terminals"]["s"] == second["terminals"]["d"]
     assert {device["terminals"]["g"] for device in stack} == {"HIGH_B"}
+
+
+def test_matched_groups_have_even_fingers_and_their_dummies(beam, area):
+    for result in (beam, area):
+        ota = result.devices["ota"]
+        assert ota["matched"] == ["sink", "cascode_n", "load_mirror", "cascode_p", "input_pair"]
+        for group in ota["matched"]:
+            members = [d for d in ota["devices"] if d["group"] == group]
+            assert len(members) == 2 and members[0]["fingers"] % 2 == 0, group
+            dummy = next(d for d in ota["devices"] if d["group"] == f"{group}_dummy")
+            assert dummy["multiplier"] == 4 and dummy["fingers"] == 1
+            assert dummy["w"] == pytest.approx(members[0]["w"] / members[0]["fingers"], rel=1e-12, abs=0)
+        integrator = result.devices["integrator"]
+        assert integrator["matched"] == ["capacitors"]
+        assert integrator["devices"][0]["multiplier"] % 2 == 0
+    units = [next(d for d in r.devices["integrator"]["devices"] if d["name"] == "CD_capacitors") for r in (beam, area)]
+    assert [dummy["multiplier"] for dummy in units] == [38, 46]
+    assert units[0]["terminals"] == {"plus": "VSS", "minus": "VSS"}
+
+
+def test_group_that_cannot_be_matched_is_refused_by_the_sizing():
+    lone = {"name": "MA", "kind": "sg13_hv_nmos", "terminals": {"d": "A", "g": "B", "s": "VSS", "b": "VSS"},
+            "w": 3e-6, "l": 1e-6, "fingers": 3, "multiplier": 1, "group": "pair"}
+    with pytest.raises(sizing.SizingError, match="cell ota, group pair: a matched group needs two members, not MA"):
+        sizing.dummies("ota", [lone], ["pair"])
+    with pytest.raises(sizing.SizingError, match="group pair: 3 fingers can't be split evenly"):
+        sizing.dummies("ota", [lone, dict(lone, name="MB")], ["pair"])

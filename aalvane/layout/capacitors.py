@@ -129,3 +129,117 @@ def columns_to_fit(units, counts, height):
         if stacked <= height:
             return columns
     return most
+
+
+@dataclass
+class Matched:
+    cell: db.Cell
+    left: int
+    bottom: int
+    links: list
+    join: int
+
+
+def matched_array(layout, name, slots, devices, dummy, where):
+    """The units of a matched pair and their dummies in one array, slots (row, column) from the lower left.
+
+    Neighbours whose plates share a net are joined, bottom plates on Metal5 and top plates on TopMetal1.
+    The inner member and the outer member each leave through a gap between two of their own units: a top
+    plate up through TopVia2 and over the array on TopMetal2, a bottom plate down through Via4 and under it
+    on Metal4, each to a pad left of the ring. The ring leaves at its left column. Returns the link ends
+    as (net, plate, x, y).
+    """
+    members = sorted({owner for owner in slots.values() if owner}, key=lambda owner: devices[owner]["multiplier"])
+    part = unit(layout, devices[members[0]], f"{where}, device {members[0]}")
+    width, height = part.mim.width(), part.mim.height()
+    pitch_x = width + max(rule("array_gap"), part.pitch_x - width)
+    pitch_y = height + max(rule("array_gap"), part.pitch_y - height)
+    margin = rule("mim_enclosure")
+    join = min(rule("plate_join"), part.top.height(), part.top.width())
+    middle = part.top.center()
+
+    cell = layout.create_cell(name)
+    shapes = lambda layer: cell.shapes(layout.layer(*LAYERS[layer]))  # noqa: E731
+
+    def owner_of(slot):
+        return devices[slots[slot]] if slots[slot] else dummy
+
+    def net(slot, plate):
+        return owner_of(slot)["terminals"][plate] if slot in slots else None
+
+    # units
+    for (row, column) in slots:
+        move = db.Trans(column * pitch_x, row * pitch_y)
+        instance = cell.insert(db.CellInstArray(part.cell.cell_index(), move))
+        instance.set_property(DEVICE_PROPERTY, owner_of((row, column))["name"])
+
+    # joins to the right and upward, and the corner between four bottom plates on one net
+    for (row, column) in slots:
+        x, y = column * pitch_x, row * pitch_y
+        right, above, corner = (row, column + 1), (row + 1, column), (row + 1, column + 1)
+        bottom_net = net((row, column), "minus")
+        if net(right, "minus") == bottom_net:
+            shapes("metal5").insert(db.Box(x + width + margin, y - margin, x + pitch_x - margin, y + height + margin))
+        if net(above, "minus") == bottom_net:
+            shapes("metal5").insert(db.Box(x - margin, y + height + margin, x + width + margin, y + pitch_y - margin))
+        if net(right, "minus") == net(above, "minus") == net(corner, "minus") == bottom_net:
+            shapes("metal5").insert(db.Box(x + width + margin, y + height + margin, x + pitch_x - margin, y + pitch_y - margin))
+        top_net = net((row, column), "plus")
+        if net(right, "plus") == top_net:
+            shapes("topmetal1").insert(db.Box(x + part.top.right, y + middle.y - join // 2,
+                                              x + pitch_x + part.top.left, y + middle.y + join // 2))
+        if net(above, "plus") == top_net:
+            shapes("topmetal1").insert(db.Box(x + middle.x - join // 2, y + part.top.top,
+                                              x + middle.x + join // 2, y + pitch_y + part.top.bottom))
+
+    # ports
+    pad_x = -margin - rule("riser_to_plate")
+    links = []
+
+    def side_by_side(owner, row):
+        for column in sorted(c for r, c in slots if r == row):
+            if slots.get((row, column)) == owner and slots.get((row, column + 1)) == owner:
+                return column
+        raise DrawError(f"{where}: {owner} has no two units side by side in row {row} to take its port")
+
+    def port(owner, row):
+        column = side_by_side(owner, row)
+        gap_x = column * pitch_x + width + (pitch_x - width) // 2
+        top_y = row * pitch_y + middle.y
+        bottom_y = top_y - rule("port_drop")
+        terminals = devices[owner]["terminals"]
+
+        # top plate over the array
+        wire = rule("topmetal2") // 2
+        for x in (gap_x, pad_x):
+            box(shapes("topvia2"), x, top_y, rule("topvia2"))
+        shapes("topmetal2").insert(db.Box(pad_x - wire, top_y - wire, gap_x + wire, top_y + wire))
+        box(shapes("topmetal1"), pad_x, top_y, rule("pad"))
+        links.append((terminals["plus"], "top", pad_x, top_y))
+
+        # bottom plate under it
+        wire = rule("port_wire") // 2
+        for x in (gap_x, pad_x):
+            box(shapes("via4"), x, bottom_y, rule("via"))
+        shapes("metal4").insert(db.Box(pad_x - wire, bottom_y - wire, gap_x + wire, bottom_y + wire))
+        box(shapes("metal5"), pad_x, bottom_y, rule("island"))
+        links.append((terminals["minus"], "bottom", pad_x, bottom_y))
+
+    inner, outer = members[0], members[-1]
+    lowest = min(r for (r, c), owner in slots.items() if owner == inner)
+    highest = max(r for (r, c), owner in slots.items() if owner == inner)
+    port(inner, lowest)
+    port(outer, lowest - 1)
+
+    # the ring at its left column, above the inner block
+    ring_y = (highest + 1) * pitch_y
+    links.append((dummy["terminals"]["plus"], "top", middle.x, ring_y + middle.y))
+    links.append((dummy["terminals"]["minus"], "bottom", -margin + rule("link"), ring_y + middle.y - rule("port_drop")))
+
+    extent = cell.bbox()
+    return Matched(cell, extent.left, extent.bottom, links, join)
+
+
+def box(shapes, x, y, size):
+    half = size // 2
+    shapes.insert(db.Box(x - half, y - half, x + half, y + half))

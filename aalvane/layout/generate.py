@@ -6,7 +6,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 
-from aalvane.devices import DeviceListError, flatten, read_source  # noqa: E402
+from aalvane.devices import DeviceListError, flatten, matched_groups, read_source  # noqa: E402
 from aalvane.layout.cells import draw_cell  # noqa: E402
 from aalvane.layout.parts import DrawError  # noqa: E402
 from aalvane.layout.rules import DBU, TECHNOLOGY  # noqa: E402
@@ -40,7 +40,7 @@ def main(source, folder):
             layout = db.Layout()
             layout.dbu = DBU
             layout.technology_name = TECHNOLOGY
-            drawn[name] = (layout, draw_cell(layout, name, body["ports"], flatten(data, name)))
+            drawn[name] = (layout, draw_cell(layout, name, body["ports"], flatten(data, name), matched_groups(data, name)))
     except (DeviceListError, DrawError) as error:
         print(f"aalvane.layout: {error}", file=sys.stderr)
         return 1

@@ -30,6 +30,8 @@ LAYERS = {
     "vmim": (129, 0),
     "topvia1": (125, 0),
     "topmetal1": (126, 0),
+    "topvia2": (133, 0),
+    "topmetal2": (134, 0),
     "nwell": (31, 0),
     "thick_oxide": (44, 0),
 }
@@ -64,6 +66,7 @@ RULES = {
     "tap_height": 1.00,  # an ntap1 any narrower fails NBL.a
     "well_space": 3.50,  # wells on different nets, NBL.c asks 3.2
     "well_tap_enclosure": 0.24,
+    "band_space": 3.00,  # a band's upper row to the next band's lower row, n-well included
 
     # one tie row must reach every finger end, kept under the kit's 20 um of LU.a and LU.b
     "latchup_reach": 19.0,
@@ -79,10 +82,20 @@ RULES = {
     "mim_area_least": 1.30,  # um2, MIM.f
     "mim_area_most": 5625.0,  # um2, MIM.g
 
+    # one array of matched units: different plates keep the 0.6 of M5.f between their Metal5 margins of MIM.c,
+    # and a Via4 at the middle of a gap stays 0.85 off the MIMs
+    "array_gap": 1.90,
+    "mim_enclosure": 0.60,
+    "topvia2": 0.90,
+    "topmetal2": 2.00,
+    "port_drop": 3.00,  # a bottom plate's link below its top plate's, so the islands at the risers stay apart
+    "port_wire": 0.50,
+    "pad": 2.00,
+
     # links from the arrays to the channel
     "topvia": 0.42,
     "riser": 0.30,
-    "riser_pitch": 2.50,
+    "riser_pitch": 1.20,
     "array_clearance": 3.00,
     "riser_to_plate": 3.00,  # also keeps Via4 more than the 0.81 of MIM.i off a MIM
     "array_space": 3.00,

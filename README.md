@@ -18,7 +18,7 @@ in signoff/pending, which CI prints.
 ## Commands
 
     make          # device tables, then the sizing, netlists, benches and GDS of both variants, under build/
-    make check    # unit tests and `signoff run` of both variants side by side on what make built, then the agreement checks
+    make check    # unit tests, `signoff run` of both variants and the centroid checks side by side on what make built, then the agreement checks
 
 Both set up what they need on a fresh machine: make creates a Python environment in .venv and
 installs the package into it. `.ci/run` installs the system packages that it uses, checks that
@@ -29,7 +29,8 @@ just rebuilt over the committed ones in tables/, after a change of a sweep. `mak
 after `make check`, collects the count-rate figures of both sign-off runs into
 doc/rate_figures.csv and writes the datasheet tables doc/rate_figures.rst from it. `make plot`
 draws doc/tswitch_trade.png from the committed fit and doc/rate_error.png from the committed
-CSV.
+CSV. `make picture` draws doc/integrator_VARIANT.png, a picture of each variant's block, from
+the GDS that make built.
 
 ## Tools
 
@@ -99,12 +100,13 @@ fails on the last two.
 | tables/ | the generated fit and device tables, committed; make rebuilds them into build/tables/ |
 | aalvane/devices.py | reads and checks a device list, and flattens a cell's instances |
 | aalvane/netlist.py | writes build/VARIANT/netlist/CELL.spice |
-| aalvane/layout/ | the klayout.db generator, writes build/VARIANT/gds/CELL.gds |
+| aalvane/layout/ | the klayout.db generator, writes build/VARIANT/gds/CELL.gds; placement.py holds the placement rule (bands, common-centroid patterns, dummies, the capacitor array), and picture.py draws the layout pictures |
+| aalvane/checks/centroid.py | holds the members of every matched group in the GDS to one centroid (run by klayout) |
 | benches/ | bench templates, filled per variant into build/VARIANT/benches/ and run by `signoff`; loop.py and rate.py are command benches |
 | study/ | short simulations behind figures in the documents (fixed_rate.py, rate_tstep.py, recharge_switch.py and the junction studies) |
 | signoff/ | frontend.toml, the locked frontend.limits.toml, pending |
 | tests/ | unit tests, tests/cases/ (own inputs), tests/faults/ (deliberate test bugs) |
-| doc/ | design_review.rst, laws.rst, and the datasheets integrator.rst, ota.rst and tswitch.rst |
+| doc/ | design_review.rst, laws.rst, layout.rst, and the datasheets integrator.rst, ota.rst and tswitch.rst |
 
 ## Device list
 
@@ -119,9 +121,11 @@ sign-off simulates. Each device has these fields:
 | terminals | net of each terminal (d g s b for a MOS, plus minus for a cap, plus minus bulk for rppd) |
 | w, l | total width over all fingers, and length, in metres (SPICE suffixes allowed) |
 | fingers, multiplier | ng and m of the kit's device |
-| group | matched group, for the placer's checks |
+| group | the device's group; the dummies of group G are in group G_dummy |
 
-A cell may also hold instances of cells listed above it, each with its name, its cell and the
+A cell may also list in `matched` the groups that must share a centroid. The placer draws each
+such group in common centroid with the dummies that the sizing wrote for it, and refuses a group
+whose members can't share one (doc/layout.rst). A cell may also hold instances of cells listed above it, each with its name, its cell and the
 net of every port. The netlist writer keeps the hierarchy, and the layout generator draws the
 cell flat with the nested names that extraction gives them (Xreset_MID is the net MID of the
 instance reset). A missing or garbled entry is refused with a message that names the device
