@@ -487,3 +487,99 @@ count-rate bench. Each is now covered as follows.
      - The unmet stretch row under a project key, with the prediction held at the ceiling
      - aalvane:miss:linearity_2u6_ceiling in signoff/pending, and the agreement check of
        linearity_2u6_pct (met in the beam-loss channel, listed for the area monitor).
+
+Review of the placement
+-----------------------
+
+The layout generator's first part placed the block in bands of two rows about their routing
+channels, drew the OTA's input pair, sinks, load mirror and cascodes in common centroid with
+dummy fingers, and put Cf and Cref in one array with a ring of dummy units (doc/layout.rst).
+To let the pairs share a centroid the sizing now gives every matched device an even finger
+count and Cf an even unit count (42 units for 41). One review read only the requirements, the
+plan and a note of these changes, with short calculations of its own (no simulation). Its
+eight cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The ratioed bias mirrors (MNB1 to MN1 and MN2, MPB1 to MP0, both 1:4) are drawn whole in
+       the lowest band, about 100 µm from the sinks, and not in common centroid. A 1 % error in
+       each of the sink and tail ratios moves the 20 µA folded branch by 3 %, and with it the
+       slew current that sets the dump step. A gradient of 1 mV/mm over 100 µm costs only
+       0.1 %, but edge and finger-width errors are systematic and no row sees them.
+     - high
+     - Kept for now, because the placer matches pairs of equal finger counts only, as the
+       placement rule asks. The mirrors need unit fingers of one size with the reference at the
+       middle of the rows (A B B A C A B B A), which is a placer of more than two members.
+     - aalvane:miss:bias_mirror_centroid in signoff/pending, and the xfail test of tests/test_sizing.py that every current mirror of the OTA is matched.
+   * - P2
+     - The centroid check reads centroids only. AAAAAAA BBBBBBB over BBBBBBB AAAAAAA reads an
+       offset of zero, yet leaves 49 times the x·y moment of ABBA. A rotated finger or two
+       swapped drain straps keep their box centres and pass LVS.
+     - medium
+     - Kept as the check's definition. The placer draws only ABBA over BAAB and only upright
+       units, and the fault of a whole member on each side is caught by the centroid alone.
+       A check of second moments and of orientation would be a new check.
+     - Named in doc/layout.rst (section Checks) as what the check reads.
+   * - P3
+     - A check that has nothing to check passes: a lost group or a lost unit is not seen.
+     - medium
+     - The check now counts each member's and each dummy's units against the device list's
+       fingers and multiplier, and fails a device list without a matched group. The sizing's
+       test holds the OTA's list of matched groups.
+     - tests/test_centroid.py (a unit too few, one too many, a dummy count that differs) and
+       tests/test_sizing.py (the matched groups, their even fingers and their dummies).
+   * - P4
+     - The sign-off figures of the note came from a layout with the array at the bottom, not
+       level with the top band.
+     - medium
+     - Every row was measured again by .ci/run on the final commit.
+     - The closing note of the issue, and the figures in doc/ota.rst and doc/integrator.rst.
+   * - P5
+     - The bands leave no room for the guard ring that the next part draws around the input
+       pair (band 3), the switches' inner devices (band 4) and IN's Metal3.
+     - medium
+     - Left to the guard ring's own issue, which will move the bands and measure every row
+       again.
+     - aalvane:layout:guard_ring in signoff/pending.
+   * - P6
+     - LVS of the dummies is asserted, not shown: a deck that dropped shorted devices in both
+       views would pass with every dummy deleted.
+     - low
+     - The centroid check now fails a dummy whose unit count differs from the device list, so
+       a layout without its dummies fails make check. Magic extracts the 46 dummy units of the
+       area monitor as cap_cmim devices on VSS.
+     - tests/test_centroid.py, and doc/layout.rst (section Dummies).
+   * - P7
+     - Which plate of Cf is IN was not stated. Cref's TOP crosses Cf on TopMetal2 (about
+       2 fF to IN) and BOTTOM runs under the array on Metal4 (about 6 fF).
+     - low
+     - IN is Cf's top plate, so BOTTOM faces OUT, not IN, under the array. Stated in
+       doc/layout.rst. The extracted netlist holds both couplings and the rate rows see them.
+     - The rate bench on the extracted block.
+   * - P8
+     - The plan's area and sizes are out of date: the block is 30,075 µm² and 31,488 µm², and
+       the note did not say whether the cascodes kept their width.
+     - low
+     - The cascodes keep their total width (24.80 µm and 40.38 µm). The datasheets give the new
+       sizes and areas. The plan is a locked file and was not edited.
+     - doc/layout.rst, doc/ota.rst and doc/integrator.rst.
+
+The review also checked the even Cf: at 42 units Qref/Cf is 0.238 V and Ilin·Td/Cf 11.9 mV, both
+within their rules, and a bowl gradient of 1 %/mm² moves the Cf:Cref ratio by about 8 ppm in the
+concentric array.
+
+After the review the slow recharge fault stopped being caught in the area monitor: with the new
+sizes its loaded sweep was held at the ceiling at every current at three corners, a flat line
+that the rate bench refused as a sweep whose slope is not positive, and a refusal is no catch. A
+loaded line less than half as steep as the unloaded one no longer counts the current, so the
+bench now holds such a sweep to the unloaded sweep's line (tests/test_rate.py: a held flat sweep
+against a hand value, loaded lines at 0.51 and 0.49 of the unloaded slope, and a falling
+unloaded sweep refused).

@@ -195,10 +195,10 @@ Figures
 
 The table holds the tool's prediction and the figure that `signoff run` measured on the
 netlist extracted from the GDS, over the seven corners. The measured figures come from
-``signoff run signoff/frontend.toml -D variant=...`` in .ci/run on a clean clone of main on
-2026-12-20, in the change that built the block; the leak bench's runs of the next change
-read the same. The offset sigma is from 40 fixed-seed samples at tt, whose own standard
-error is about 11 %, so the two variants read different sigmas of the same OTA.
+``signoff run signoff/frontend.toml -D variant=...`` in .ci/run of commit 12fd5da on a clean
+clone on 2026-12-20, on the common-centroid placement of doc/layout.rst. The offset sigma is
+from 40 fixed-seed samples at tt, whose own standard error is about 11 %, so the two variants
+read different sigmas of the same OTA.
 
 The gain was first predicted at 81.56 dB with every ro taken at the table's 0.5 V or 1.5 V
 column, 20.8 % of the measured gain below it. The sizing now reads each device's gm/gds at its
@@ -218,13 +218,13 @@ sheets side by side in build/VARIANT/measured.md.
      - Beam-loss channel
    * - OTA DC gain, ac.gain_db
      - ≥ 70 dB
-     - 82.76 dB (tt)
-     - 83.42 dB to 83.73 dB
-     - 83.42 dB to 83.73 dB
+     - 82.71 dB (tt)
+     - 83.28 dB to 83.60 dB
+     - 83.28 dB to 83.60 dB
    * - OTA unity-gain frequency, ac.ugf_mhz
      -
-     - 23.68 MHz (tt)
-     - 19.85 MHz to 27.12 MHz, 22.86 MHz at tt
+     - 23.5 MHz (tt)
+     - 18.79 MHz to 25.65 MHz, 21.63 MHz at tt
      - the same
    * - supply current, dc.idd_ua
      - ≤ 200 µA
@@ -233,26 +233,32 @@ sheets side by side in build/VARIANT/measured.md.
      - 109.3 µA to 109.6 µA
    * - offset sigma, dc.offset_mv
      - ≤ 2 mV
-     - 0.968 mV
-     - 0.861 mV
-     - 0.957 mV
+     - 0.977 mV
+     - 0.815 mV
+     - 0.978 mV
    * - phase margin, loop.pm_deg
      - ≥ 60°
      - not predicted
-     - 72.7° (reset, ff_cold)
-     - 73.4° (reset, ff_cold)
+     - 70.2° (reset, ff_cold)
+     - 71.0° (reset, ff_cold)
    * - area, integrator.area_um2
      - ≤ 50,000 µm² (stretch)
      - not predicted
-     - 15,671 µm²
-     - 15,671 µm²
+     - 31,488 µm²
+     - 30,075 µm²
+
+The placement of doc/layout.rst doubled the OTA's extracted wiring capacitance (834 fF against
+407 fF), because every matched finger is a device of its own with its own straps and the
+nets run through two channels and the risers. The loop's phase margin fell by about 2.5° and
+the OTA's unity-gain frequency by 5 %. Before it (.ci/run of commit 32129b8) the rows read
+72.7° and 73.4°, 22.86 MHz at tt, and offsets of 0.861 mV and 0.957 mV.
 
 Summing-node leakage
 --------------------
 
 benches/leak.sp forces IN to VCM, holds every T-switch off with its tie closed, and steps OUT
 over the swing (doc/tswitch.rst gives the deck and the figures per corner). In the same
-``signoff run`` of each variant on 2026-12-20, for the leakage issue:
+``signoff run`` of each variant in .ci/run of commit 12fd5da:
 
 .. list-table::
    :header-rows: 1
@@ -264,18 +270,18 @@ over the swing (doc/tswitch.rst gives the deck and the figures per corner). In t
      - Beam-loss channel, worst of five
    * - leakage, leak.sum_leak_fa at 27 °C
      - ≤ 20 fA
-     - 2.01 fA and 1.04 fA
-     - 2.00 fA (ss)
+     - 1.99 fA and 1.04 fA
+     - 1.97 fA (ss)
      - 1.04 fA (ss)
    * - leakage_85c, the same at 85 °C
      - ≤ 100 fA (stretch)
-     - 18.3 fA and 10.1 fA
-     - 18.2 fA (ss)
+     - 18.1 fA and 10.1 fA
+     - 18.0 fA (ss)
      - 10.1 fA (ss)
    * - vds_clamp, leak.clamp_vds_mv
      - ≤ 100 mV
      - not predicted
-     - 8.2e-9 mV (ss)
+     - 8.3e-9 mV (ss)
      - 6.7e-9 mV (ss)
 
 Both rows hold at the five process corners. The calibration figure is predicted in
@@ -333,12 +339,13 @@ tstep is a twentieth of the ramp between two events, Qref/(20·I), and the edges
 own breakpoints. A run that proves too short for its window is run again 1.5 times longer,
 at most twice. A rate of zero or below fails the run.
 
-The extractor writes every finger and every capacitor unit as a device of its own, 102
-transistors and 51 cap_cmim units in the beam-loss block. Before its runs the bench merges
-each set of identical devices between the same nets into one instance with the set's
-multiplier (netlist.merge_parallel), and a drain and source may swap within a set when their
-areas and perimeters swap with them. That leaves 55 devices, and the loaded 1 µA transient
-at tt took 49 s in place of 99 s. The merge is exact (the kit's subcircuits pass m to the
+The extractor writes every finger and every capacitor unit as a device of its own, 126
+transistors and 90 cap_cmim units (dummies included) in the beam-loss block of commit
+12fd5da. Before its runs the bench merges each set of identical devices between the same nets
+into one instance with the set's multiplier (netlist.merge_parallel), and a drain and source
+may swap within a set when their areas and perimeters swap with them. That leaves 49 devices.
+On the strip layout before the common-centroid placement (102 transistors and 51 units, 55
+after the merge) the loaded 1 µA transient at tt took 49 s in place of 99 s. The merge is exact (the kit's subcircuits pass m to the
 model), but the solver then takes other time steps. A merged set shares one mismatch draw,
 so the bench refuses a models header with mismatch libraries.
 
@@ -364,7 +371,7 @@ The bench prints the rate and deviation at every current, and these figures:
    * - rate.least_spacing_ns
      - the least time between two event starts over every run
 
-The figures below come from .ci/run of commit 7fdf368 on a clean clone on 2026-12-20, on the
+The figures below come from .ci/run of commit 12fd5da on a clean clone on 2026-12-20, on the
 netlists that signoff extracted. ``make rate-figures`` collected them into
 doc/rate_figures.csv and wrote the tables that follow (doc/rate_figures.rst), and
 ``make plot`` drew doc/rate_error.png from the same file. Each variant's rates are given at
@@ -376,17 +383,20 @@ tt and at the corner of its greatest linearity figure.
 
    Deviation of the count rate from each sweep's relative-weighted line, every corner.
 
-The linearity row holds at every corner in both variants, at 0.350 % at worst in the
-beam-loss channel (ss_hot) and 0.403 % in the area monitor (ss). The stretch row to 2.6 µA
+The linearity row holds at every corner in both variants, at 0.320 % at worst in the
+beam-loss channel (ss_hot) and 0.360 % in the area monitor (sf). Before the common-centroid
+placement (.ci/run of commit 32129b8) they read 0.350 % and 0.403 %. The stretch row to 2.6 µA
 is not met. Both requests ask more than their ceiling there, the timing holds the rate at
-the ceiling, and the line bends by the shortfall (9.65 % to 19.52 % and 4.64 % to 14.96 %
+the ceiling, and the line bends by the shortfall (9.80 % to 19.84 % and 7.10 % to 17.98 %
 over the corners). That is a property of the requests, and it stands in signoff/pending.
 
-I/Qref at 1 µA would read 1000.4 kHz and 5002.5 kHz, but the block moves 1034.9 fC and
-227.4 fC per event there without the load, 3.5 % and 13.7 % above Cref·Vref. A fixed-rate
-study of the extracted block (study/fixed_rate.py, tt, 100 nA) puts almost all of that on the
-wiring capacitance between the TOP and BOTTOM nets, 36.1 fF and 29.6 fF, which the extraction
-adds to Cref. The tie and dump switches release about −3 fC per event with 1 ns edges. The
+I/Qref at 1 µA would read 1000.4 kHz and 5002.5 kHz, but the block moves 1032.9 fC and
+217.6 fC per event there without the load, 3.3 % and 8.9 % above Cref·Vref. The area monitor's
+share was 13.7 % on the strip layout before the common-centroid placement, where Cref's units
+stood beside the channel. A fixed-rate study of that earlier extracted block
+(study/fixed_rate.py, tt, 100 nA) put almost all of the excess on the wiring capacitance between
+the TOP and BOTTOM nets, 36.1 fF and 29.6 fF, which the extraction adds to Cref. It was not run
+again on the new array. The tie and dump switches release about −3 fC per event with 1 ns edges. The
 charge per event grows from 100 nA to 1 µA by 0.53 % and 0.64 %, where the law gives 0.45 %,
 so the rate bends below the line at 1 µA as predicted.
 
@@ -402,53 +412,54 @@ Predictions against the bench at tt, from the agreement check of the same run
      - Area monitor
    * - rate.linearity_pct
      - 0.276 %
-     - 0.322 % (14.1 %)
-     - 0.305 % (9.6 %)
+     - 0.309 % (10.7 %)
+     - 0.289 % (4.3 %)
    * - rate.linearity_2u6_pct
      - 16.15 %
-     - 14.76 % (9.4 %)
-     - 9.94 % (62.5 %, listed)
+     - 15.01 % (7.6 %)
+     - 12.69 % (27.3 %, listed)
    * - rate.qref_fc
      - 999.6 fC and 199.9 fC
-     - 1030.5 fC (3.0 %)
-     - 225.4 fC (11.3 %)
+     - 1025.6 fC (2.5 %)
+     - 214.9 fC (7.0 %)
    * - rate.qref_noload_fc
      - 1004.6 fC and 200.9 fC
-     - 1034.9 fC (2.9 %)
-     - 227.4 fC (11.6 %)
+     - 1032.9 fC (2.7 %)
+     - 217.6 fC (7.7 %)
    * - rate.first_event_us
-     - 120.2 µs and 35.75 µs
-     - 121.4 µs (1.0 %)
-     - 35.78 µs (0.1 %)
+     - 120.5 µs and 36.0 µs
+     - 121.4 µs (0.8 %)
+     - 34.78 µs (3.5 %)
    * - rate.least_spacing_ns
      - 500 ns and 100 ns
      - 500.41 ns (0.1 %)
      - 100.41 ns (0.4 %)
 
 The predictions of Qref count neither the TOP wiring nor the switches' charge, because the
-tool has no model of the layout's wiring or of channel charge. The wiring is 15 % of Cref in
-the area monitor. Its measured Qref lets 2.6 µA ask only 11.4 MHz of its 10 MHz ceiling, not
-13 MHz, so its stretch figure is listed as a miss of the agreement check. Its linearity now
-agrees within 20 %, but at tighter solver tolerances it reads about 0.39 %, 29 % from the
-prediction (see the solver's error below): the ramp error acts on all of TOP's capacitance,
-and 15 fF from OUT to TOP adds a share that grows with the current, neither of which is in
-the law.
+tool has no model of the layout's wiring or of channel charge. The wiring is about 7.5 % of
+Cref in the area monitor. Its measured Qref lets 2.6 µA ask only 12.1 MHz of its 10 MHz
+ceiling, not 13 MHz, so its stretch figure is listed as a miss of the agreement check. Its
+linearity agrees within 20 %. On the strip layout before the common-centroid placement it
+read about 0.39 % at tighter solver tolerances, 29 % from the prediction (see the solver's
+error below): the ramp error acts on all of TOP's capacitance, and 15 fF from OUT to TOP added
+a share that grows with the current, neither of which is in the law.
 
 The first event at 10 nA with the load is predicted as Cf·(VTH − VCM)/I + τload.
 tests/test_rate_bench.py runs that point on a fresh extraction and holds it within 3 % of
 the same formula with the netlist's Cf and its IN–OUT wiring, and holds the charge per event
 at 1 µA without the load within 2 % of (Cref + wiring)·Vref from the netlist.
 
-tstep was checked at the loaded 1 µA point at tt on the merged netlist (study/rate_tstep.py).
-The beam-loss channel reads 969.346 kHz at tstep = 50 ns and 969.417 kHz at 10 ns, 0.0073 %
-apart. The area monitor reads 4430.44 kHz at 10 ns and 4418.73 kHz at 2 ns, 0.26 % apart
-against the 0.05 % asked. The two runs settle into bursts of five and of four events, two
-stable regimes of the loaded loop in which IN sits apart at the burst starts, and
-Q = Cref·(Vref − ΔV_IN) moves with it. The miss stands in signoff/pending.
+tstep was checked at the loaded 1 µA point at tt on the merged netlist (study/rate_tstep.py,
+on the build of commit 12fd5da). The beam-loss channel reads 974.271 kHz at tstep = 50 ns and
+974.302 kHz at 10 ns, 0.0032 % apart. The area monitor reads 4648.88 kHz at 10 ns and
+4651.52 kHz at 2 ns, 0.057 % apart against the 0.05 % asked, with 60 events in both runs. The
+miss stands in signoff/pending. On the strip layout before the common-centroid placement the
+area monitor's two runs settled into bursts of five and of four events, two stable regimes of
+the loaded loop in which IN sits apart at the burst starts, and stood 0.26 % apart.
 
 The solver's own error was measured with study/rate_accuracy.py at tt, on the merged and
 the whole netlist, at ngspice's default tolerances and at reltol = 1e-4 with a fifth of the
-step:
+step. It was run on the strip layout before the common-centroid placement and not run again:
 
 .. list-table::
    :header-rows: 1
@@ -508,10 +519,10 @@ draws a long MLOW as a stack of equal devices in series under one gate (sizing.s
      - 42.46 µm, five devices of 8.5 µm
      - 999.8 ns against 999.6 ns
      - 0.30 %
-     - 9.8 %
+     - 9.7 %
    * - Area monitor
-     - 4.1 µm / 0.45 µm
-     - 90.99 µm, ten devices of 9.1 µm
+     - 4.04 µm / 0.45 µm
+     - 89.59 µm, nine devices of 9.96 µm
      - 199.9 ns against 199.9 ns
      - 0.89 %
      - 29 %
@@ -524,7 +535,9 @@ definition of the requirements, and the sensitivity runs below give the row agai
 length itself.
 
 study/recharge_switch.py builds the extracted block with MLOW at each length and runs the
-rate bench at tt through ``signoff sim`` (doc/recharge_sensitivity.csv, which it wrote):
+rate bench at tt through ``signoff sim`` (doc/recharge_sensitivity.csv, which it wrote). It was
+run on the strip layout and the sizes before the common-centroid placement, where the area
+monitor's MLOW was 4.1 µm wide and its fault 90.99 µm long, and not run again:
 
 .. list-table::
    :header-rows: 1
@@ -625,7 +638,7 @@ monitor's unloaded figure lies between 0.27 % and 0.36 %), so no trend can be re
 its own length the area monitor's injector falls behind altogether: its unloaded 1 µA run
 and its loaded 300 nA run are held at the ceiling, and OUT runs to the rail.
 
-In the sign-off run of commit 7fdf368 the fault entry fails spec:linearity in both
+In the sign-off run of commit 12fd5da the fault entry fails spec:linearity in both
 variants. Its linearity per corner, without the fault and with it, in per cent (the row takes
 the worse sweep, against 1 %):
 
@@ -638,46 +651,58 @@ the worse sweep, against 1 %):
      - Area monitor, clean
      - Area monitor, slow MLOW
    * - tt
-     - 0.322 / 0.107
-     - 0.284 / 1.304
-     - 0.305 / 0.140
-     - 114.6 / 181.0
+     - 0.309 / 0.076
+     - 0.238 / 1.471
+     - 0.289 / 0.090
+     - 61.8 / 1885
    * - ss
-     - 0.304 / 0.104
-     - 0.252 / 2.157
-     - 0.403 / 0.113
-     - 132.6 / 201.8
+     - 0.290 / 0.055
+     - 0.215 / 2.191
+     - 0.354 / 0.134
+     - 80.8 / 630.1
    * - ff
-     - 0.331 / 0.096
-     - 0.338 / 0.734
-     - 0.360 / 0.087
-     - 96.8 / 164.0
+     - 0.308 / 0.169
+     - 0.296 / 0.609
+     - 0.244 / 0.232
+     - 43.2 / 16045
    * - sf
-     - 0.313 / 0.087
-     - 0.268 / 1.367
-     - 0.374 / 0.132
-     - 114.4 / 182.5
+     - 0.285 / 0.094
+     - 0.232 / 1.698
+     - 0.360 / 0.073
+     - 62.2 / 1919
    * - fs
-     - 0.328 / 0.090
-     - 0.302 / 0.984
-     - 0.383 / 0.120
-     - 115.0 / 180.4
+     - 0.314 / 0.059
+     - 0.259 / 1.179
+     - 0.221 / 0.079
+     - 61.3 / 18221
    * - ss_hot
-     - 0.350 / 0.123
-     - 0.074 / 4.598
-     - 0.344 / 0.122
-     - 131.5 / 196.7
+     - 0.320 / 0.106
+     - 0.061 / 4.537
+     - 0.324 / 0.122
+     - 81.7 / 1688
    * - ff_cold
-     - 0.295 / 0.033
-     - 0.317 / 0.146
-     - 0.262 / 0.177
-     - 97.5 / 167.5
+     - 0.255 / 0.039
+     - 0.252 / 0.130
+     - 0.258 / 0.072
+     - 41.7 / 538.3
 
-The beam-loss channel is caught at four of its seven corners, all through the loaded sweep,
-and missed at ff, fs and ff_cold, where the faster switch recharges within the burst
-spacing. The entry needs only one corner, so it holds, but the margin is thin, as the review
-of the bench foresaw (finding C3), and a second entry on the charge of a burst's second
-event was not needed.
+The beam-loss channel is caught at five of its seven corners, all through the loaded sweep,
+and missed at ff and ff_cold, where the faster switch recharges within the burst spacing.
+The entry needs only one corner, so it holds, but the margin is thin, as the review of the
+bench foresaw (finding C3). On the strip layout before the common-centroid placement
+(commit 7fdf368) it was caught at four corners, with figures of 0.734 % to 4.598 % under the
+fault.
+
+In the area monitor the planted stack (89.59 µm, nine devices of 9.96 µm, for the new sizes)
+falls behind. With the load every run from 30 nA up is held at the ceiling, and at ff and fs
+the 10 nA run is too, so the loaded sweep is a flat line that deviates from nothing. The bench
+holds a loaded line less than half as steep as the unloaded one to the unloaded sweep's line,
+because such a sweep no longer counts the current. That gives the figures of 16045 % and
+18221 % at ff and fs, and the other corners read 538 % to 1919 % on their own lines. Before
+that rule the bench refused a flat sweep as one whose slope is not positive, and in a
+sign-off run of the new placement with the array at the bottom of the block, at three
+corners, the fault went uncaught, because a refusal is no catch. On the strip layout the
+same fault read 96.8 % to 201.8 %.
 
 Cost. In .ci/run of commit f5da594 on two cores the rate bench took 77 s to 101 s of CPU per
 corner in the beam-loss channel, 10.6 minutes over the seven corners, and 60 s to 70 s, 7.8

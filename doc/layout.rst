@@ -74,7 +74,7 @@ not matched groups yet, because the placer matches pairs of equal finger counts 
 drawn whole in band 1, about 100 µm from the sinks. Their ratio errors move the branch currents,
 and with them gm, the cascode headroom and the slew current that sets the dump step, but not the
 offset, which the matched pairs set. A 1 % error in each of the sink and tail ratios moves the
-20 µA folded branch by 3 %. aalvane:layout:bias_mirrors stands in signoff/pending for them.
+20 µA folded branch by 3 %. aalvane:miss:bias_mirror_centroid stands in signoff/pending for them, with a test that fails (xfail) until they are matched.
 
 .. list-table:: Matched groups of the OTA, the same in both variants
    :header-rows: 1
@@ -222,8 +222,12 @@ Checks
 
 DRC and LVS are signoff's. The centroid check reads the GDS of every cell with matched groups and
 fails when two members' centroids differ by more than a tenth of the group's unit pitch, in x or
-in y. It prints one line per group with the offset and the pitch, and `make check` runs it on both
-variants. The fault input_pair_side_by_side (tests/faults/) makes the placer put MP1's units left
+in y. A unit is a kit device instance that carries its device name, and its centre is the centre
+of its bounding box. The unit pitch is the least distance between two unit centres of the group.
+The check also fails when a member or a dummy has other than its fingers times its multiplier in
+units. It prints one line per group with the offset and the pitch, and ``make check`` runs it on
+both variants. It reads centroids only: AAAAAAA BBBBBBB over BBBBBBB AAAAAAA would pass it, and so
+would a turned unit, because neither moves a centroid. The placer draws neither. The fault input_pair_side_by_side (tests/faults/) makes the placer put MP1's units left
 of MP2's in both rows. The check then reads an offset of 25.76 µm, seven unit pitches, against a
 limit of 0.368 µm, on the beam-loss build.
 

@@ -102,8 +102,8 @@ Figures
 -------
 
 These figures were printed by ``signoff run signoff/frontend.toml -D variant=beam_loss`` on
-the netlist extracted from the GDS (Magic, capacitance only), on 2026-12-20 for the sizing
-issue. The ac bench is on the OTA alone, and the dc bench on the whole integrator with RST
+the netlist extracted from the GDS (Magic, capacitance only), in .ci/run of commit 12fd5da, on
+the common-centroid placement of doc/layout.rst. The ac bench is on the OTA alone, and the dc bench on the whole integrator with RST
 high, so idd_ua is the block's VDD current and includes the switches' inverters, which draw
 no static current.
 
@@ -117,18 +117,18 @@ no static current.
      - Bench
    * - DC gain (gain_db)
      - ≥ 70 dB
-     - 83.42 dB (fs)
-     - 83.73 dB (sf)
+     - 83.28 dB (fs)
+     - 83.60 dB (sf)
      - benches/ac.sp
    * - unity-gain frequency (ugf_mhz)
      -
-     - 19.9 MHz (ss_hot)
-     - 27.1 MHz (ff_cold)
+     - 18.8 MHz (ss_hot)
+     - 25.7 MHz (ff_cold)
      - benches/ac.sp
    * - open-loop phase margin (pm_deg)
      -
-     - 72.0° (ff_cold)
-     - 73.9° (ss_hot)
+     - 68.1° (ff_cold)
+     - 70.0° (ss_hot)
      - benches/ac.sp
    * - block supply current, IBIAS apart (idd_ua)
      - ≤ 200 µA
@@ -137,7 +137,7 @@ no static current.
      - benches/dc.sp
    * - offset sigma, 40 samples at tt (offset_mv)
      - ≤ 2 mV
-     - 0.96 mV
+     - 0.98 mV
      -
      - benches/dc.sp
 
@@ -146,12 +146,18 @@ the offset, and drives INN through a 1 F capacitor. Its phase margin is that of 
 loop with 2 pF on OUT and no gate load from INN. A follower with the same load reads a few
 degrees more at schematic level.
 
+On the strip layout before the common-centroid placement (commit 32129b8) the open-loop phase
+margin read 72.0° to 73.9° and the unity-gain frequency 19.9 MHz to 27.1 MHz. The one-finger
+units of the matched pairs, each with its own straps, and the nets that now run through two
+channels doubled the OTA's extracted wiring capacitance (834 fF against 407 fF).
+
 Offset
 ------
 
-The offset law of the design review gives 0.968 mV for the tool's sizes, with the gm of each
-role from the tt table at its drawn current density. The extracted Monte Carlo reads 0.957 mV
-in the beam-loss run and 0.861 mV in the area-monitor run. The OTA is the same in both, but
+The offset law of the design review gives 0.977 mV for the tool's sizes, with the gm of each
+role from the tt table at its drawn current density. The extracted Monte Carlo reads 0.978 mV
+in the beam-loss run and 0.815 mV in the area-monitor run of commit 12fd5da (0.957 mV and
+0.861 mV on the strip layout before the common-centroid placement). The OTA is the same in both, but
 the extracted netlists number their devices apart, so the 40 fixed seeds fall on other
 devices. A 40-run sigma has about 11 % standard error of its own. On the extracted netlist
 every finger is a device of its own, so each finger draws its own mismatch. The schematic

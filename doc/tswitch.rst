@@ -59,7 +59,8 @@ benches/switch.sp measures the on-resistance of both series devices with 50 mV a
 closed switch at VCM, and the off-state current drawn from B at VCM while A sits at 2.8 V,
 with gmin at 1e-18 S. No row of the specification reads these figures, so ``signoff run``
 does not run the bench. They come from ``signoff sim signoff/frontend.toml switch -D
-variant=...`` on the extracted netlists, run on 2026-12-20 for the sizing issue. The
+variant=...`` on the extracted netlists: the area monitor's on the build of commit 12fd5da,
+the beam-loss channel's, whose switch did not change, on 2026-12-20 for the sizing issue. The
 prediction is the fit's, for one device, doubled for Ron, at the worst corner.
 
 .. list-table::
@@ -71,43 +72,43 @@ prediction is the fit's, for one device, doubled for Ron, at the worst corner.
      - Beam-loss ron_kohm
      - Beam-loss off_leak_fa
    * - tt
-     - 2.28
-     - 0.98
+     - 2.31
+     - 0.97
      - 5.55
      - 0.50
    * - ss
-     - 2.49
-     - 1.00
+     - 2.53
+     - 0.98
      - 6.08
      - 0.52
    * - ff
-     - 2.08
-     - 0.99
+     - 2.11
+     - 0.98
      - 5.05
      - 0.50
    * - sf
-     - 2.38
-     - 0.99
+     - 2.42
+     - 0.97
      - 5.81
      - 0.51
    * - fs
-     - 2.17
-     - 0.99
+     - 2.21
+     - 0.97
      - 5.29
      - 0.50
    * - ss_hot (85 °C)
-     - 3.15
-     - 9.10
+     - 3.20
+     - 8.98
      - 7.73
      - 5.07
    * - ff_cold (−40 °C)
-     - 1.54
+     - 1.56
      - 0.09
      - 3.68
      - 0.04
    * - fit, worst corner
-     - 3.12 (ss_hot)
-     - 1.01 (27 °C), 9.17 (85 °C)
+     - 3.17 (ss_hot)
+     - 0.99 (27 °C), 9.05 (85 °C)
      - 7.57 (ss_hot)
      - 0.52 (27 °C), 5.05 (85 °C)
 
@@ -131,7 +132,7 @@ its ground: each cmim unit has 55 mΩ in series with its plate, and with IN at 1
 rounding of the node voltages across those resistors read 1.4 pA at 27 °C and 85 °C alike.
 
 The figures below are from ``signoff run signoff/frontend.toml -D variant=...`` on the
-extracted netlists, run on 2026-12-20 for the leakage issue. The prediction is the fit's
+extracted netlists, in .ci/run of commit 12fd5da. The prediction is the fit's
 off current of one inner device at its Ron and length, twice, at the worst of the five
 corners.
 
@@ -144,33 +145,33 @@ corners.
      - Beam-loss, 27 °C
      - Beam-loss, 85 °C
    * - tt
-     - 1.97 fA
-     - 17.5 fA
+     - 1.94 fA
+     - 17.2 fA
      - 1.01 fA
      - 9.61 fA
    * - ss
-     - 2.00 fA
-     - 18.2 fA
+     - 1.97 fA
+     - 18.0 fA
      - 1.04 fA
      - 10.1 fA
    * - ff
-     - 1.99 fA
-     - 17.1 fA
+     - 1.96 fA
+     - 16.8 fA
      - 1.00 fA
      - 9.29 fA
    * - sf
-     - 1.97 fA
-     - 17.8 fA
+     - 1.95 fA
+     - 17.6 fA
      - 1.02 fA
      - 9.85 fA
    * - fs
-     - 1.97 fA
-     - 17.2 fA
+     - 1.94 fA
+     - 17.0 fA
      - 1.00 fA
      - 9.43 fA
    * - fit, worst corner
-     - 2.01 fA
-     - 18.3 fA
+     - 1.99 fA
+     - 18.1 fA
      - 1.04 fA
      - 10.1 fA
    * - limit

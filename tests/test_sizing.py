@@ -243,3 +243,18 @@ def test_group_that_cannot_be_matched_is_refused_by_the_sizing():
         sizing.dummies("ota", [lone], ["pair"])
     with pytest.raises(sizing.SizingError, match="group pair: 3 fingers can't be split evenly"):
         sizing.dummies("ota", [lone, dict(lone, name="MB")], ["pair"])
+
+
+@pytest.mark.xfail(strict=True, reason="the ratioed bias mirrors (MNB1 to MN1 and MN2, MPB1 to MP0) are drawn whole, "
+                   "not in common centroid; aalvane:miss:bias_mirror_centroid")
+def test_every_current_mirror_of_the_ota_is_matched(beam):
+    # a current mirror: a diode-connected device and the devices of its length on its gate; the
+    # cascode gate diodes MNC and MPC are longer than their cascodes and only set a voltage
+    ota = beam.devices["ota"]
+    devices = [d for d in ota["devices"] if not d["group"].endswith("_dummy")]
+    gates = {}
+    for device in devices:
+        gates.setdefault((device["terminals"]["g"], device["l"]), []).append(device)
+    mirrors = [same for same in gates.values() if len(same) > 1 and any(d["terminals"]["g"] == d["terminals"]["d"] for d in same)]
+    unmatched = [d["name"] for same in mirrors for d in same if d["group"] not in ota["matched"]]
+    assert unmatched == []
