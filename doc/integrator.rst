@@ -704,15 +704,15 @@ sign-off run of the new placement with the array at the bottom of the block, at 
 corners, the fault went uncaught, because a refusal is no catch. On the strip layout the
 same fault read 96.8 % to 201.8 %.
 
-Cost. In .ci/run of commit f5da594 on two cores the rate bench took 77 s to 101 s of CPU per
-corner in the beam-loss channel, 10.6 minutes over the seven corners, and 60 s to 70 s, 7.8
-minutes, in the area monitor. The loaded 1 µA run is the costly one, 144 events with its
-2.6 µA continuation and 52 s at tt in the beam-loss channel, about 0.36 s an event. Under
-the slow-switch fault the bench took 104 s to 151 s per corner, 13.3 minutes, in the
-beam-loss channel and 63 s to 81 s, 8.2 minutes, in the area monitor, where the faulted
-block's runs that ran away were stopped at 0.5 V past UTP. Before that stop the area
-monitor's faulted tt corner took 245 s, with the same figures (``signoff sim`` at tt). The
-whole .ci/run took 30 min 39 s and 53.7 minutes of CPU there.
+Cost. In .ci/run of commit 44df4ce on two cores the rate bench took 74 s to 91 s of CPU per
+corner in the beam-loss channel, 9.5 minutes over the seven corners, and 48 s to 65 s, 6.8
+minutes, in the area monitor. The loaded 1 µA run is the costly one, 46 s at tt in the
+beam-loss channel. Under the slow-switch fault the bench took 95 s to 141 s per corner,
+14.0 minutes, in the beam-loss channel and 67 s to 125 s, 9.9 minutes, in the area monitor,
+where the faulted block's runs that ran away were stopped at 0.5 V past UTP. The whole
+.ci/run took 32 min 13 s and 57.9 minutes of CPU there (30 min 39 s and 53.7 minutes on the
+strip layout, commit f5da594). Before the stop the area monitor's faulted tt corner took
+245 s on the strip layout, with the same figures (``signoff sim`` at tt).
 
 Stability
 ---------
