@@ -115,7 +115,7 @@ def test_greatest_at_a_condition_reads_only_those_runs():
     prediction = Prediction("leak.sum_leak_fa", "I", 14e-15, "greatest of tt ss ff sf fs at temp=85")
     comparison = agreement.compare(prediction, values, CORNERS)
     assert comparison.shown.where == "ss temp=85"
-    assert comparison.shown.value == pytest.approx(15e-15)
+    assert comparison.shown.value == pytest.approx(15e-15, abs=0)
     assert comparison.verdict == "agrees"
 
 

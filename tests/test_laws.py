@@ -283,7 +283,7 @@ def test_relative_line_fit_against_the_unweighted_fit():
 def test_charge_per_event_grows_with_the_current():
     # e = 1 µA·(1 + 2 pF/4 pF)/300 µS = 5 mV, so 1 pF moves 1 V + 5 mV − Vos at 1 µA
     circuit = dict(Cref=1e-12, Vref=1.0, Vos=1e-3, CL=2e-12, Cf=4e-12, gm1=300e-6)
-    assert laws.event_charge(1e-6, **circuit) == pytest.approx(1e-12 * (1.0 + 5e-3 - 1e-3), rel=1e-12)
+    assert laws.event_charge(1e-6, **circuit) == pytest.approx(1e-12 * (1.0 + 5e-3 - 1e-3), rel=1e-12, abs=0)
     assert laws.event_charge(1e-6, **circuit) > laws.event_charge(100e-9, **circuit)
 
     # the rate is I/Q up to the ceiling and held there above it

@@ -86,7 +86,7 @@ def test_bench_and_prediction_read_the_same_rates_alike(sized):
     predicted = {p.figure: p.value for p in sized.predictions if p.figure.startswith("rate.")}
     assert figures["linearity_pct"] == predicted["rate.linearity_pct"]
     assert figures["linearity_2u6_pct"] == predicted["rate.linearity_2u6_pct"]
-    assert figures["qref_noload"] == pytest.approx(predicted["rate.qref_noload_fc"], rel=1e-12)
+    assert figures["qref_noload"] == pytest.approx(predicted["rate.qref_noload_fc"], rel=1e-12, abs=0)
 
 
 # two figures of the bench against hand calculations, on the extracted block at tt

@@ -181,13 +181,13 @@ def test_supply_within_a_millivolt(tmp_path, supply, accepted):
 
 def test_greatest_equal_to_least_is_taken(tmp_path):
     got = request.read_request(edited(tmp_path, BEAM_LOSS, greatest_current="1p"))
-    assert got.greatest_current == got.least_current == pytest.approx(1e-12, rel=1e-12)
+    assert got.greatest_current == got.least_current == pytest.approx(1e-12, rel=1e-12, abs=0)
 
 
 def test_qref_just_feasible_is_taken(tmp_path):
     # 1 µA / 2 MHz = 0.5 pC, and 0.5 pA over 1 s gives exactly that
     got = request.read_request(case("qref_edge.yaml"))
-    assert got.least_current == pytest.approx(0.5e-12, rel=1e-12)
+    assert got.least_current == pytest.approx(0.5e-12, rel=1e-12, abs=0)
     message = refusal(edited(tmp_path, case("qref_edge.yaml"), least_current="0.4999p"))
     for word in ("least_current = 0.4999p", "count_window = 1", "count_rate_ceiling = 2e6", "no Qref"):
         assert word in message
