@@ -1,24 +1,13 @@
 import json
 import math
-import os
 import shutil
-import subprocess
 
 import pytest
 
 from aalvane.checks.centroid import judge
+from klayout_run import klayout
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PITCH = 3.68
-
-
-def klayout(tmp_path, *arguments):
-    # a missing klayout fails here rather than skipping the GDS tests
-    assert shutil.which("klayout"), "klayout is not on PATH"
-    environment = dict(os.environ, TMPDIR=str(tmp_path), PDK="ihp-sg13g2")
-    environment["KLAYOUT_PATH"] = os.path.join(environment.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
-    return subprocess.run(["klayout", "-zz", "-r", *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=300)
 
 
 def device_list(groups, fingers=None):

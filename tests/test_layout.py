@@ -1,24 +1,13 @@
 import json
 import os
-import shutil
-import subprocess
 
 import pytest
 import yaml
 
 from aalvane.devices import flatten, read_source
+from klayout_run import ROOT, klayout
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "layout")
-
-
-def klayout(tmp_path, *arguments):
-    # a missing klayout fails here rather than skipping the layout tests
-    assert shutil.which("klayout"), "klayout is not on PATH"
-    environment = dict(os.environ, TMPDIR=str(tmp_path), PDK="ihp-sg13g2")
-    environment["KLAYOUT_PATH"] = os.path.join(environment.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
-    return subprocess.run(["klayout", "-zz", "-r", *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=300)
 
 
 def generate(tmp_path, case):

@@ -1,9 +1,7 @@
-import os
-import shutil
 import struct
-import subprocess
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from klayout_run import klayout
+
 SIGNATURE = b"\x89PNG\r\n\x1a\n"
 
 TINY = """
@@ -16,15 +14,6 @@ top.shapes(layout.layer(30, 0)).insert(db.DBox(2, 2, 28, 4))
 top.shapes(layout.layer(30, 2)).insert(db.DText("OUT", db.DTrans(db.DVector(3, 3))))
 layout.write(out)
 """
-
-
-def klayout(tmp_path, *arguments):
-    # a missing klayout fails here rather than skipping the picture tests
-    assert shutil.which("klayout"), "klayout is not on PATH"
-    environment = dict(os.environ, TMPDIR=str(tmp_path), PDK="ihp-sg13g2")
-    environment["KLAYOUT_PATH"] = os.path.join(environment.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
-    return subprocess.run(["klayout", "-zz", "-r", *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=300)
 
 
 def texts(data):

@@ -209,21 +209,17 @@ def matched_array(layout, name, slots, devices, dummy, where):
         bottom_y = top_y - rule("port_drop")
         terminals = devices[owner]["terminals"]
 
-        # top plate over the array
-        wire = rule("topmetal2") // 2
-        for x in (gap_x, pad_x):
-            box(shapes("topvia2"), x, top_y, rule("topvia2"))
-        shapes("topmetal2").insert(db.Box(pad_x - wire, top_y - wire, gap_x + wire, top_y + wire))
-        box(shapes("topmetal1"), pad_x, top_y, rule("pad"))
-        links.append((terminals["plus"], "top", pad_x, top_y))
+        # top plate over the array, bottom plate under it
+        lead(terminals["plus"], "top", top_y, gap_x, "topvia2", rule("topvia2"), "topmetal2", rule("topmetal2"), "topmetal1", rule("pad"))
+        lead(terminals["minus"], "bottom", bottom_y, gap_x, "via4", rule("via"), "metal4", rule("port_wire"), "metal5", rule("island"))
 
-        # bottom plate under it
-        wire = rule("port_wire") // 2
+    def lead(net, plate, y, gap_x, cut, cut_size, wire, width, pad, pad_size):
+        """A via in the gap and one at the pad, the wire between them, and the pad that the link starts on."""
         for x in (gap_x, pad_x):
-            box(shapes("via4"), x, bottom_y, rule("via"))
-        shapes("metal4").insert(db.Box(pad_x - wire, bottom_y - wire, gap_x + wire, bottom_y + wire))
-        box(shapes("metal5"), pad_x, bottom_y, rule("island"))
-        links.append((terminals["minus"], "bottom", pad_x, bottom_y))
+            box(shapes(cut), x, y, cut_size)
+        shapes(wire).insert(db.Box(pad_x - width // 2, y - width // 2, gap_x + width // 2, y + width // 2))
+        box(shapes(pad), pad_x, y, pad_size)
+        links.append((net, plate, pad_x, y))
 
     inner, outer = members[0], members[-1]
     lowest = min(r for (r, c), owner in slots.items() if owner == inner)

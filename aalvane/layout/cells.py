@@ -75,15 +75,14 @@ def matched_section(rows, parts, cursors):
     start = column_at_or_after(max(cursors[0], cursors[1] - rule("column")) + rule("via_end_margin"), 0)
     slots = [[], []]
     for groups in zip(*rows):
-        (group, _), _ = groups
-        part = parts[("unit", group)]
+        units = groups[0][1]
+        part = parts[("unit", units[1])][0]
         pitch = unit_pitch(part)
-        count = len(groups[0][1])
-        for index, (_, units) in enumerate(groups):
-            for number, name in enumerate(units):
+        for index, (_, row) in enumerate(groups):
+            for number, name in enumerate(row):
                 slots[index].append(Slot(name, parts[("unit", name)], start + index * rule("column") + number * pitch))
-        last = start + rule("column") + (count - 1) * pitch
-        start = column_at_or_after(last - rule("via_end_margin") + bar_width(part) + rule("device_space") + rule("via_end_margin"), 0)
+        last = start + rule("column") + (len(units) - 1) * pitch
+        start = column_at_or_after(last + bar_width(part) + rule("device_space"), 0)
     ends = [start - rule("via_end_margin"), start + rule("column") - rule("via_end_margin")]
     return slots, ends
 
@@ -200,13 +199,7 @@ def band_rows(layout, name, band, parts, bodies):
 
     groups = [row[2] for row in band]
     if any(groups):
-        unit_parts = {}
-        for index, row in enumerate(band):
-            for group, units in row[2]:
-                unit_parts[("unit", group)] = parts[("unit", units[1])][0]
-                for unit_name in units:
-                    unit_parts[("unit", unit_name)] = parts[("unit", unit_name)]
-        section, ends = matched_section(groups, unit_parts, cursors)
+        section, ends = matched_section(groups, parts, cursors)
         for index in range(2):
             slots[index] += section[index]
             cursors[index] = ends[index]

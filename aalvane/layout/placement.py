@@ -128,28 +128,24 @@ def bands(cell, transistors, matched):
                 rows[index].append((group, units))
         return ((kind, [], rows[0], right[0::2]), (kind, [], rows[1], right[1::2]))
 
-    quiet, loud = [], []
+    stacked = []
     for kind in TRANSISTORS:
         own = [group for group in groups if any(d["group"] == group and d["kind"] == kind for d in transistors)]
         devices = [d for d in summing_devices if d["kind"] == kind]
         off = [group for group in own if group not in summing_groups]
         on = [group for group in own if group in summing_groups]
         if off:
-            quiet.append(band(kind, off, [] if on else devices))
+            stacked.append(band(kind, off, [] if on else devices))
         if on:
-            loud.append(band(kind, on, devices))
-        if devices and not own:
-            summing_devices = [d for d in summing_devices if d not in devices]
-    placed = {d["name"] for b in quiet + loud for row in b for d in row[3]}
+            stacked.append(band(kind, on, devices))
+    placed = {d["name"] for b in stacked for row in b for d in row[3]}
 
-    result = []
+    # the rest in the lowest band
     rest = {kind: [d for d in transistors if d["kind"] == kind and d["name"] not in in_groups and d["name"] not in placed]
             for kind in TRANSISTORS}
-    if rest["sg13_hv_nmos"] or rest["sg13_hv_pmos"]:
-        result.append((("sg13_hv_nmos", [d for d in rest["sg13_hv_nmos"] if not on_summing(d)], [],
-                        [d for d in rest["sg13_hv_nmos"] if on_summing(d)]),
-                       ("sg13_hv_pmos", [d for d in rest["sg13_hv_pmos"] if not on_summing(d)], [],
-                        [d for d in rest["sg13_hv_pmos"] if on_summing(d)])))
+    lowest = [(kind, [d for d in rest[kind] if not on_summing(d)], [], [d for d in rest[kind] if on_summing(d)])
+              for kind in TRANSISTORS]
+    result = [tuple(lowest)] if any(rest.values()) else []
 
     # the bands on the summing node last, the p-channel pair under the n-channel band with the switches
     def order(band):
@@ -157,7 +153,7 @@ def bands(cell, transistors, matched):
         on = any(group in summing_groups for group, _units in lower[2]) or any(row[3] for row in band)
         return on, lower[0] == "sg13_hv_nmos"
 
-    return result + sorted(quiet + loud, key=order)
+    return result + sorted(stacked, key=order)
 
 
 # capacitors
