@@ -16,7 +16,7 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 
-.PHONY: all views devices netlist gds tables update-tables plot rate-figures check test signoff agreement centroid clean picture
+.PHONY: all views devices netlist gds tables update-tables plot rate-figures check test signoff agreement centroid ring clean picture
 
 all: $(addprefix build/tables/,$(TABLES)) $(foreach v,$(VARIANTS),build/$(v)/devices.json $(foreach c,$(CELLS),build/$(v)/netlist/$(c).spice build/$(v)/gds/$(c).gds))
 
@@ -85,7 +85,7 @@ doc/integrator_%.png: build/%/gds/integrator.gds aalvane/layout/picture.py
 # Tests and sign-off. The tests and the two sign-off runs go side by side, because each on its
 # own leaves a core idle for long stretches (extraction, LVS, a fault's build, the last corner).
 check: | $(VENV)/done
-	$(MAKE) --no-print-directory -j3 --output-sync=target test agreement centroid
+	$(MAKE) --no-print-directory -j3 --output-sync=target test agreement centroid ring
 
 # some tests simulate the extracted block, so they need every view built first
 test: all | $(VENV)/done
@@ -104,6 +104,12 @@ centroid: $(addprefix centroid-,$(VARIANTS))
 
 centroid-%: all
 	$(KLAYOUT) -zz -r aalvane/checks/centroid.py -rd devices=build/$*/devices.json -rd gds=build/$*/gds
+
+# the summing node's devices and low metal inside one closed ptap ring on VSS in each variant's integrator
+ring: $(addprefix ring-,$(VARIANTS))
+
+ring-%: all
+	$(KLAYOUT) -zz -r aalvane/checks/ring.py -rd gds=build/$*/gds/integrator.gds -rd net=IN
 
 # every predicted figure against its simulated twin; exits 1 on a miss that signoff/pending does not list
 agreement: $(addprefix agreement-,$(VARIANTS))

@@ -133,7 +133,7 @@ def check_cell(cell, body, known):
     for field in ("ports", "devices"):
         if field not in body:
             raise DeviceListError(f"cell {cell}: field '{field}' is missing")
-    unknown = sorted(set(body) - {"ports", "devices", "instances", "matched"})
+    unknown = sorted(set(body) - {"ports", "devices", "instances", "matched", "quiet"})
     if unknown:
         raise DeviceListError(f"cell {cell}: unknown field '{unknown[0]}'")
     ports = body["ports"]
@@ -170,7 +170,21 @@ def check_cell(cell, body, known):
         result["instances"] = placed
     if "matched" in body:
         result["matched"] = check_matched(cell, body["matched"], devices)
+    if "quiet" in body:
+        result["quiet"] = check_quiet(cell, body["quiet"], used)
     return result
+
+
+def check_quiet(cell, quiet, used):
+    """The nets that the router keeps apart from the others: each named once, each a net of the cell."""
+    if not isinstance(quiet, list) or not all(isinstance(net, str) and NET.match(net) for net in quiet):
+        raise DeviceListError(f"cell {cell}: field 'quiet' must be a list of net names")
+    for net in quiet:
+        if quiet.count(net) > 1:
+            raise DeviceListError(f"cell {cell}: field 'quiet' names net {net} twice")
+        if net not in used:
+            raise DeviceListError(f"cell {cell}: field 'quiet' names net {net}, which no device of the cell reaches")
+    return list(quiet)
 
 
 def check_matched(cell, matched, devices):
@@ -204,6 +218,17 @@ def flatten(data, cell, prefix="", nets=None):
         inner = {port: outer(net) for port, net in instance["nets"].items()}
         devices += flatten(data, instance["cell"], f"{prefix}X{instance['name']}_", inner)
     return devices
+
+
+def quiet_nets(data, cell, prefix="", nets=None):
+    """The quiet nets of a cell and of every instance in it, named as flatten names them, each once."""
+    body = data["cells"][cell]
+    nets = nets or {}
+    found = [nets.get(net, f"{prefix}{net}") for net in body.get("quiet", [])]
+    for instance in body.get("instances", []):
+        inner = {port: nets.get(net, f"{prefix}{net}") for port, net in instance["nets"].items()}
+        found += quiet_nets(data, instance["cell"], f"{prefix}X{instance['name']}_", inner)
+    return list(dict.fromkeys(found))
 
 
 def matched_groups(data, cell, prefix=""):

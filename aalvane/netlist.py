@@ -41,6 +41,22 @@ def capacitance_between(text, first, second):
     return mim, wiring, units
 
 
+def wiring_of(text, net):
+    """{other net: wiring capacitance in F} of one net of an extracted netlist, from its capacitors alone."""
+    name = net.lower()
+    found = {}
+    for line in logical_lines(text):
+        words = line.split()
+        if not words or words[0][0] not in "cC" or len(words) < 4:
+            continue
+        ends = [words[1].lower(), words[2].lower()]
+        if name not in ends or ends[0] == ends[1]:
+            continue
+        other = ends[1] if ends[0] == name else ends[0]
+        found[other] = found.get(other, 0.0) + si_value(words[3], line, DeviceListError)
+    return found
+
+
 # parallel devices
 
 MERGED_KINDS = ("sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim")

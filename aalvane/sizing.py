@@ -524,6 +524,8 @@ def size_switches(sizing, fit, gm1):
         mos("MPI", p, {"d": "ENB", "g": "EN", "s": "VDD", "b": "VDD"}, *DRIVER["pmos"], 1, "driver"),
         mos("MNI", n, {"d": "ENB", "g": "EN", "s": "VSS", "b": "VSS"}, *DRIVER["nmos"], 1, "driver"),
     ]}
+    # the middle node passes the reference charge on to IN, so the router keeps other nets off it
+    sizing.devices["tswitch"]["quiet"] = ["MID"]
     return length, strong_w, strong_fingers, leak
 
 
@@ -560,6 +562,7 @@ def size_integrator(sizing, cref_units, cf_units, length, strong_w, strong_finge
     # Cref's units at the array's centre and Cf's about them, in a ring of dummy units
     integrator = sizing.devices["integrator"]
     integrator["matched"] = ["capacitors"]
+    integrator["quiet"] = ["TOP"]
     integrator["devices"] += dummies("integrator", integrator["devices"], integrator["matched"])
     for instance in sizing.devices["integrator"]["instances"]:
         order = sizing.devices[instance["cell"]]["ports"]

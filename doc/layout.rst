@@ -18,11 +18,11 @@ instance ota).
 Floorplan
 ---------
 
-Transistors stand in rows, two rows to a band, with a Metal3 routing channel between the rows of
-a band. The lower row is drawn upright and the upper one mirrored, so both rows face the
-channel with their drain bars, and each device terminal reaches its net's track on a Metal2
-strap. A net that reaches more than one channel, or the capacitor array, gets a Metal4 riser
-right of the rows, with a Via3 at each of its tracks. The bands are stacked from the bottom:
+Transistors stand in rows, two rows to a band, with a routing channel between the rows of a band.
+The lower row is drawn upright and the upper one mirrored, so both rows face the channel with
+their drain bars, and each device terminal leaves its row on a Metal2 strap at a strap column
+(0.46 µm pitch, even columns for the lower row and odd ones for the upper). The router then
+joins the straps (see Router below). The bands are stacked from the bottom:
 
 .. list-table::
    :header-rows: 1
@@ -46,10 +46,10 @@ right of the rows, with a Via3 at each of its tracks. The bands are stacked from
 
 The devices on the summing node IN are the input pair and the inner series devices of the reset
 and dump switches (MSB, whose source is IN). They take the two top bands, the switches at the
-right end of their rows, and the Cf array stands to the right of them, level with the top of the
-block. The placement rule (aalvane/layout/placement.py) puts a band with a summing-node group or
-device above the others, so this floorplan follows from the device list. The cal switch's MSB
-drives CAL_OUT and stays in band 1.
+right end of their rows, and the guard ring closes around these two bands. The Cf array stands
+to the right, level with the top of the block. The placement rule (aalvane/layout/placement.py)
+puts a band with a summing-node group or device above the others, so this floorplan follows
+from the device list. The cal switch's MSB drives CAL_OUT and stays in band 1.
 
 Common centroid
 ---------------
@@ -149,10 +149,11 @@ The gap between units is 1.9 µm, against 1.2 µm between units of one device el
 unit's Metal5 plate reaches 0.6 µm past its MIM (MIM.c), and the plates of two different nets
 must keep 0.6 µm apart where they run wide and long (M5.f). Neighbours on one net are joined on
 Metal5 and on TopMetal1. Cref's plates and Cf's plates leave through a gap between two of their
-own units: the top plate goes up through TopVia2 and over the array on TopMetal2, the bottom
-plate goes down through a Via4 in the middle of the gap (0.855 µm from either MIM) and under the
-array on Metal4, each to a pad left of the ring. The ring itself is joined to VSS at its left
-column.
+own units, Cref's in its lowest row and Cf's in the row above Cref's block: the top plate goes up
+through TopVia2 and over the array on TopMetal2, the bottom plate goes down through a Via4 in the
+middle of the gap (0.855 µm from either MIM) and under the array on Metal4, each to a pad left
+of the dummy ring. The dummy ring itself is joined to VSS at its left column, in the row below
+Cref's block.
 
 IN is Cf's top plate, so only TopMetal1 and the shapes above it face IN in the array. Cref's
 TOP crosses about 45 µm of Cf's top plates on its TopMetal2 link, which adds about 2 fF from TOP
@@ -189,6 +190,129 @@ dummies in both views, and Magic extracts the area monitor's 46 dummy units as c
 with both plates on the VSS net (build/signoff/frontend-area_monitor/cells/integrator/flat.spice).
 No dummy had to be tied another way.
 
+Guard ring
+----------
+
+A closed ring of the kit's ptap1, tied to VSS, surrounds the two bands that hold a device on IN
+(aalvane/layout/guard.py). It collects the carriers that the other devices inject into the
+substrate before they reach the input pair's well or the switches' junctions. Each side is a
+ptap1 strip 1 µm wide, as the body ties are, and stands 1.2 µm from every row, its n-well and
+thick oxide included, which keeps NW.f1 (0.62 µm from an n-well to a tie in thick oxide) and
+TGO.c (0.34 µm). The four corner squares are drawn as Activ and pSD without contacts, because
+the contacts of two strips meeting there would stand closer than Cnt.b allows, and one Metal1
+loop over the middle of the strips joins them. A Via1 placed by the router ties the loop to
+VSS on its upper or lower side. Bands that enter or leave the ring stand 4 µm apart instead of
+3 µm, to make room for a side of the ring centred on a track row.
+
+IN's wiring on Metal1 to Metal3 stays inside the ring. IN leaves it on Metal4 or above, over
+the ring: up to its pin on Metal4 at the top edge of the block, 1.8 µm above the ring's upper
+side, and from a Metal4 terminal just inside the ring's right side on TopMetal1 to Cf's
+top-plate pad. Cf's port in the array is the gap between two of its units in the row above
+Cref's block, so its link lies within the ring's height. Every other net may cross the ring
+on Metal2 to Metal4, never on Metal1, which the ring itself takes.
+
+Router
+------
+
+The router (aalvane/layout/router.py) is a grid router on Metal1 to Metal4. Its nodes lie on
+the strap columns (0.46 µm) and on track rows 0.6 µm apart, each layer runs one way, and every
+node belongs to at most one net:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Direction
+     - Wire width
+     - Reach past the last node
+   * - Metal1
+     - along x
+     - 0.29 µm
+     - 0.105 µm
+   * - Metal2
+     - along y
+     - 0.20 µm
+     - 0.145 µm
+   * - Metal3
+     - along x
+     - 0.30 µm
+     - 0.105 µm
+   * - Metal4
+     - along y
+     - 0.20 µm
+     - 0.145 µm
+
+With these widths a via keeps the 0.05 µm of V1.c1 and Vn.c1 on two opposite sides, across the
+wire on Metal1 and Metal3 and along it on Metal2 and Metal4, and wires of two nets on
+neighbouring nodes keep M1.b and Mn.b whichever way they end. Vias never stack: a path that
+visits a layer carries at least one pitch of wire on it, which keeps every piece above the
+kit's least metal area (Mn.d, 0.144 µm²). Where the cheapest path would change layer twice at
+one node it steps out and back on the middle layer, and the wire covers that step.
+
+The rows block Metal1 and Metal2, the ring blocks Metal1, and Metal3 and Metal4 may run over the
+rows. The pins are the ends of the terminal straps on the first track of the channel, the
+Metal4 terminals of the array links, the ring's tie and IN's pin. A net grows as a tree from
+its first pin, and each further pin, nearest first, joins the tree by the cheapest path that
+A* finds. The nets are routed one by one in this order:
+
+1. IN, with a cost of its length and then its via count, so it takes the shortest path and,
+   of those, the one with the fewest vias. It is kept inside the ring below Metal4.
+2. VSS and VDD. Each first gets a strap two tracks wide along every channel that it reaches,
+   VSS on the channel's second and third tracks and VDD on the third and second from the top,
+   joined by wide Metal4 between the channels. Its pins then join the straps with normal wires.
+3. The other nets, from the shortest pin span up, each via costing two track pitches.
+
+A net that the router can't route is refused with its name and the place where the search
+stopped. The generator then gives every channel 2, and then 6, spare tracks and tries again.
+If the third attempt is refused too it stops with the router's message and writes no GDS. A
+channel starts with its two pin tracks, two tracks for each supply's strap and one track for
+every two other nets that reach it, which the integrator's channels need without a spare.
+
+Summing node
+------------
+
+In both variants IN is routed first with 170.26 µm of wire (Metal1 to Metal4, centre lines) and
+26 vias, the generator's printout in ``make all``. The extraction of the same build (signoff's
+pex, the sum of Magic's wiring capacitors on IN) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - IN's wiring capacitance
+     - Beam-loss, before
+     - Beam-loss, after
+     - Area monitor, before
+     - Area monitor, after
+   * - to OUT (Cf's plates and fringe)
+     - 54.6 fF
+     - 54.7 fF
+     - 56.9 fF
+     - 56.9 fF
+   * - to VSS (the ring and the straps)
+     - 30.9 fF
+     - 36.9 fF
+     - 31.0 fF
+     - 37.3 fF
+   * - to the OTA's TAIL, F1 and F2
+     - 67.6 fF
+     - 38.2 fF
+     - 67.6 fF
+     - 38.2 fF
+   * - to VDD
+     - 21.1 fF
+     - 22.1 fF
+     - 21.1 fF
+     - 22.1 fF
+   * - all
+     - 193.8 fF
+     - 166.5 fF
+     - 193.7 fF
+     - 166.9 fF
+
+Before is the one-track-per-net layout (commit ef0da64), after this router. Most of the drop is
+the coupling to F1 and F2, whose Metal3 tracks ran beside IN's along both channels of the
+summing node's bands before. The ring adds 6 fF to VSS.
+
 Area
 ----
 
@@ -201,21 +325,22 @@ Area
      - Area
      - Width over height
    * - beam-loss
-     - 213.09 µm
-     - 141.14 µm
-     - 30,075 µm²
-     - 1.51
+     - 207.16 µm
+     - 138.46 µm
+     - 28,682 µm²
+     - 1.50
    * - area monitor
-     - 223.10 µm
-     - 141.14 µm
-     - 31,488 µm²
-     - 1.58
+     - 217.17 µm
+     - 138.46 µm
+     - 30,068 µm²
+     - 1.57
 
 The figures are the generator's printout in ``make all``. The area stretch row asks at most
-50,000 µm². The block was 333.3 µm by 47.0 µm (15,671 µm², width over height 7.1) before the
-placement of this page. The area nearly doubled, because the matched devices are drawn one
-finger at a time with their own diffusion, the array gained its dummy ring (34 units), and the
-bands leave the space right of the shorter rows empty.
+50,000 µm². With the one-track-per-net channels the block measured 213.09 µm by 141.14 µm
+(30,075 µm²) and 223.10 µm by 141.14 µm (31,488 µm²). The router's channels are narrower and
+its wires run over the rows, which more than pays for the ring and the wider gaps around it.
+The matched devices drawn one finger at a time with their own diffusion, the array's dummy ring
+(34 units) and the space right of the shorter rows still take most of the area.
 
 Checks
 ------
@@ -231,6 +356,17 @@ would a turned unit, because neither moves a centroid. The placer draws neither.
 of MP2's in both rows. The check then reads an offset of 25.76 µm, seven unit pitches, against a
 limit of 0.368 µm, on the beam-loss build.
 
-The guard ring around the summing node and our own router come next. Until then the channels
-above route every net, and aalvane:layout:guard_ring and aalvane:layout:router stand in
-signoff/pending.
+The ring check (aalvane/checks/ring.py) reads the integrator's GDS with the summing node's
+name, flattens it and extracts its nets with KLayout. The ring is the polygon of ptap (Activ and
+pSD outside NWell, gates left out) that has a hole. The check fails when there is no such
+polygon (a ring with a gap), more than one, or one with two holes, when the ring's contacts do
+not reach VSS alone, when a diffusion or gate of IN, or a shape of IN on Metal1 to Metal3, lies
+outside the hole, and when such a shape crosses the ring. IN's shapes on Metal4 and above, the
+Cf plates and the pin are not held to it, because IN leaves the ring there by design. It prints
+the enclosed area and the shapes it holds, and ``make check`` runs it on both variants:
+
+    RING PASS: the VSS ring encloses 6393.4 um2 and holds IN's 2 diffusions, 14 gates and 22, 16
+    and 3 shapes on Metal1, Metal2 and Metal3, and IN crosses it with 2 shapes on Metal4 and above
+
+The fault guard_ring_deleted (tests/faults/) makes the generator leave the ring out, and the
+check then fails with ``FAIL no closed ptap ring``.

@@ -2,6 +2,7 @@ import json
 import os
 
 import pytest
+import yaml
 
 from aalvane import devices
 
@@ -124,5 +125,31 @@ def test_instances_flatten_with_extracted_names():
 def test_bad_instance_is_refused(name, words):
     with pytest.raises(devices.DeviceListError) as caught:
         devices.read_source(case(name))
+    for word in words:
+        assert word in str(caught.value)
+
+
+def hierarchy_with_quiet(inverter, buffer):
+    data = yaml.safe_load(open(case("hierarchy.yaml")))
+    data["cells"]["inverter"]["quiet"] = inverter
+    data["cells"]["buffer"]["quiet"] = buffer
+    return devices.check(data)
+
+
+def test_quiet_nets_flatten_with_extracted_names_each_once():
+    # the inverter's Y is MIDDLE in the first instance and Y, already named by the buffer, in the second
+    data = hierarchy_with_quiet(["Y"], ["Y"])
+    assert devices.quiet_nets(data, "buffer") == ["Y", "MIDDLE"]
+    assert devices.quiet_nets(data, "inverter") == ["Y"]
+
+
+@pytest.mark.parametrize("quiet, words", [
+    (["Y", "Y"], ["cell buffer", "'quiet'", "Y twice"]),
+    (["NONE"], ["cell buffer", "'quiet'", "NONE", "no device"]),
+    ("Y", ["cell buffer", "'quiet'", "list of net names"]),
+])
+def test_a_bad_quiet_list_is_refused(quiet, words):
+    with pytest.raises(devices.DeviceListError) as caught:
+        hierarchy_with_quiet(["Y"], quiet)
     for word in words:
         assert word in str(caught.value)

@@ -9,6 +9,9 @@ from klayout_run import ROOT, klayout
 
 CASES = os.path.join(ROOT, "tests", "cases", "layout")
 
+# Metal1 to Metal4, where the router draws and the labels sit
+ROUTED = (8, 10, 30, 50)
+
 
 def generate(tmp_path, case):
     return klayout(tmp_path, "aalvane/layout/generate.py", "-rd", f"devices={os.path.join(CASES, case)}",
@@ -33,11 +36,11 @@ def test_pair_is_drawn_with_names_and_pins(tmp_path):
     # MK has a multiplier of 2
     assert found["devices"] == ["MA", "MB", "MK", "MK", "ML"]
 
-    # ports on Metal3 pin, the inner net X on Metal3 text
+    # ports on a routed metal's pin layer, the inner net X on its text layer
     labels = {text: (layer, datatype) for text, layer, datatype in found["labels"]}
     for port in ("INP", "INN", "OUT", "VDD", "VSS"):
-        assert labels[port] == (30, 2)
-    assert labels["X"] == (30, 25)
+        assert labels[port] in {(metal, 2) for metal in ROUTED}, port
+    assert labels["X"] in {(metal, 25) for metal in ROUTED}
 
 
 def test_integrator_is_drawn_flat_with_its_arrays_and_labels(tmp_path):
@@ -56,16 +59,28 @@ def test_integrator_is_drawn_flat_with_its_arrays_and_labels(tmp_path):
     # 50 units of 8.11 um by 8.11 um
     assert found["mim_um2"] == pytest.approx(50 * 8.11 * 8.11, abs=0.01)
 
-    # every port on Metal3 pin, every other net on Metal3 text
+    # one label a net, ports on a pin layer, and IN's pin on Metal4 above the ring
     data = read_source(os.path.join(CASES, "integrator.yaml"))
     ports = data["cells"]["integrator"]["ports"]
     nets = {net for device in flatten(data, "integrator") for net in device["terminals"].values()}
     labels = {text: (layer, datatype) for text, layer, datatype in found["labels"]}
     assert set(labels) == nets
+    assert len(found["labels"]) == len(nets)
     for net in nets:
-        assert labels[net] == ((30, 2) if net in ports else (30, 25)), net
+        assert labels[net][0] in ROUTED, net
+        assert labels[net][1] == (2 if net in ports else 25), net
+    assert labels["IN"] == (50, 2)
     for net in ("Xreset_MID", "Xdump_MID", "Xcal_MID"):
-        assert labels[net] == (30, 25)
+        assert labels[net][1] == 25
+    assert "integrator: IN routed first" in run.stdout
+
+    # the guard ring holds the summing node, and the OTA alone has none
+    ring = klayout(tmp_path, "aalvane/checks/ring.py", "-rd", f"gds={tmp_path / 'gds' / 'integrator.gds'}", "-rd", "net=IN")
+    assert ring.returncode == 0, ring.stdout + ring.stderr
+    assert ring.stdout.startswith("RING PASS: the VSS ring encloses")
+    ring = klayout(tmp_path, "aalvane/checks/ring.py", "-rd", f"gds={tmp_path / 'gds' / 'ota.gds'}", "-rd", "net=INN")
+    assert ring.returncode == 1
+    assert "FAIL no closed ptap ring" in ring.stdout
 
 
 def test_cap_beside_a_pair_is_drawn(tmp_path):
@@ -129,3 +144,32 @@ def test_unmatched_pair_is_refused_naming_its_group(tmp_path, change, words):
     for word in words:
         assert word in run.stderr
     assert not (tmp_path / "gds").exists()
+
+
+def test_a_net_the_router_refuses_is_named_and_nothing_is_written(tmp_path):
+    # the router is made to refuse net X of the pair, as if it had found no way
+    run = klayout(tmp_path, "tests/route_refusal.py", "-rd", f"devices={os.path.join(CASES, 'pair.yaml')}",
+                  "-rd", f"out={tmp_path / 'gds'}", "-rd", "net=X")
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert "aalvane.layout: cell pair: net X: can't join its pin" in run.stderr
+    assert not (tmp_path / "gds").exists()
+
+
+def drawn_height(stdout, cell):
+    line = next(line for line in stdout.splitlines() if line.startswith(f"{cell}:") and " um high" in line)
+    return float(line.split()[4])
+
+
+def test_a_refused_first_attempt_is_routed_again_with_spare_tracks_inside_the_ring(tmp_path):
+    plain = generate(tmp_path, "integrator.yaml")
+    assert plain.returncode == 0, plain.stderr
+    run = klayout(tmp_path, "tests/route_refusal.py", "-rd", f"devices={os.path.join(CASES, 'integrator.yaml')}",
+                  "-rd", f"out={tmp_path / 'again'}", "-rd", "net=VREFL", "-rd", "times=1")
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    # the case's devices stand in one band, whose channel gains two spare tracks of 0.6 um
+    grown = drawn_height(run.stdout, "integrator") - drawn_height(plain.stdout, "integrator")
+    assert grown == pytest.approx(2 * 0.6, abs=1e-9)
+
+    ring = klayout(tmp_path, "aalvane/checks/ring.py", "-rd", f"gds={tmp_path / 'again' / 'integrator.gds'}", "-rd", "net=IN")
+    assert ring.returncode == 0, ring.stdout + ring.stderr

@@ -116,3 +116,25 @@ def test_merge_keeps_cells_apart():
 def test_merge_refuses_a_garbled_device(old, new, words):
     with pytest.raises(netlist.DeviceListError, match=words):
         netlist.merge_parallel(EXTRACTED.replace(old, new))
+
+
+def test_wiring_of_a_net_adds_its_capacitors_against_a_hand_sum():
+    # IN to OUT 54.6 fF over two lines, to VSS 31 fF; the MIM unit, the line between others and IN to itself
+    # are left out: 54.6 + 31 = 85.6 fF in all
+    text = "\n".join([
+        "* extracted",
+        "X7 IN OUT cap_cmim l=8.11u w=8.11u",
+        "Cw42 IN OUT 5.0e-14",
+        "Cw43 out in 4.6f",
+        "Cw46 VSS IN 3.1e-14",
+        "Cw47 OUT VSS 9e-15",
+        "Cw48 IN IN 1e-15",
+    ])
+    found = netlist.wiring_of(text, "IN")
+    assert found == pytest.approx({"out": 54.6e-15, "vss": 31e-15}, rel=1e-12, abs=0)
+    assert sum(found.values()) == pytest.approx(85.6e-15, rel=1e-12, abs=0)
+
+
+def test_wiring_of_refuses_a_garbled_value():
+    with pytest.raises(netlist.DeviceListError):
+        netlist.wiring_of("Cw1 IN OUT 5e-14x\n", "IN")

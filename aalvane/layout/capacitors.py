@@ -225,10 +225,10 @@ def matched_array(layout, name, slots, devices, dummy, where):
     lowest = min(r for (r, c), owner in slots.items() if owner == inner)
     highest = max(r for (r, c), owner in slots.items() if owner == inner)
     port(inner, lowest)
-    port(outer, lowest - 1)
+    port(outer, highest + 1)
 
-    # the ring at its left column, above the inner block
-    ring_y = (highest + 1) * pitch_y
+    # the ring at its left column, below the inner block
+    ring_y = (lowest - 1) * pitch_y
     links.append((dummy["terminals"]["plus"], "top", middle.x, ring_y + middle.y))
     links.append((dummy["terminals"]["minus"], "bottom", -margin + rule("link"), ring_y + middle.y - rule("port_drop")))
 

@@ -1,11 +1,12 @@
-"""Rows of devices in bands about routing channels, the capacitor arrays beside them, risers and labels."""
+"""Rows of devices in bands about routing channels, the guard ring, the capacitor arrays beside them, and the routed cell."""
 
 from dataclasses import dataclass
 
 import klayout.db as db
 
-from aalvane.layout import placement
+from aalvane.layout import placement, router, wires
 from aalvane.layout.capacitors import array, columns_to_fit, matched_array, unit
+from aalvane.layout.guard import guard_ring, metal_loop
 from aalvane.layout.parts import TERMINAL_ORDER, DrawError, tap, transistor
 from aalvane.layout.rules import CAPACITORS, DEVICE_PROPERTY, LAYERS, PCELLS, RULES, WELL_KINDS, rule
 
@@ -214,14 +215,135 @@ def band_rows(layout, name, band, parts, bodies):
     return rows
 
 
-def draw_cell(layout, name, ports, devices, matched=()):
-    """The top cell of one front-end cell: bands of two rows about a channel, stacked, with the capacitor
-    arrays to the right. Devices come flat, instances already expanded."""
+@dataclass
+class Band:
+    """A band placed: its lower row's edge on a track row, the channel's tracks above it (pins on the first
+    and the last), and its upper row mirrored above the channel."""
+    lower: Row
+    upper: Row
+    base: int
+    tracks: int
+    guarded: bool
+
+    @property
+    def channel_top(self):
+        return self.base + (self.tracks + 1) * rule("track_pitch")
+
+    @property
+    def top(self):
+        return self.channel_top - (self.upper.cell.bbox().bottom if self.upper else 0)
+
+    def rows(self):
+        """(row, move) of each row drawn."""
+        placed = []
+        if self.lower:
+            placed.append((self.lower, db.Trans(0, self.base)))
+        if self.upper:
+            placed.append((self.upper, db.Trans(db.Trans.M0, 0, self.channel_top)))
+        return placed
+
+    def pins(self):
+        """(net, x, y of the pin's track, y of the row edge) of every strap leaving a row into the channel."""
+        step = rule("track_pitch")
+        found = []
+        for net, x in (self.lower.stubs if self.lower else []):
+            found.append((net, x, self.base + step, self.base))
+        for net, x in (self.upper.stubs if self.upper else []):
+            found.append((net, x, self.channel_top - step, self.channel_top))
+        return found
+
+
+@dataclass
+class Terminal:
+    """Where an array link meets the router: a node on Metal4, and the link from there to the array's pad."""
+    net: str
+    x: int
+    y: int
+    plate: str
+    pad: db.Point
+    join: int
+
+
+@dataclass
+class Floor:
+    bands: list
+    supplies: dict
+    ring: db.Box
+    tie: str
+    arrays: list
+    terminals: list
+    summing_pin: db.Point
+
+
+SPARE_TRACKS = (0, 2, 6)
+
+
+def up_to(value, step):
+    return -(-value // step) * step
+
+
+def holds_summing(rows):
+    return any(net == placement.SUMMING for row in rows if row for net, _x in row.stubs)
+
+
+def channel_tracks(rows, supplies, spare):
+    """Tracks of a channel: the two pin tracks, two for each supply's strap, one for every two other nets,
+    and the spare ones of this attempt."""
+    nets = {net for row in rows if row for net, _x in row.stubs}
+    straps = [net for net in supplies if net in nets]
+    others = len(nets) - len(straps)
+    return 2 + 2 * len(straps) + max(1, -(-others // 2)) + spare
+
+
+def stack(drawn, guarded, supplies, spare):
+    """The bands bottom up. Entering or leaving the guarded bands leaves room for a side of the ring, centred
+    on a track row, between two bands."""
+    step = rule("track_pitch")
+    ring_gap = 2 * rule("ring_space") + rule("ring") + 2 * step
+    bands = []
+    for index, (lower, upper) in enumerate(drawn):
+        depth = -lower.cell.bbox().bottom if lower else 0
+        if bands:
+            gap = rule("band_space")
+            if guarded[index] != guarded[index - 1]:
+                gap = max(gap, ring_gap)
+            base = up_to(bands[-1].top + gap + depth, step)
+        else:
+            base = 0
+        bands.append(Band(lower, upper, base, channel_tracks((lower, upper), supplies, spare), guarded[index]))
+    return bands
+
+
+def extent_of(bands, guarded_only=False):
+    extent = db.Box()
+    for band in bands:
+        if band.guarded or not guarded_only:
+            for row, move in band.rows():
+                extent += move * row.cell.bbox()
+    return extent
+
+
+def ring_box(bands):
+    """The ring's outer box around the guarded bands, each side centred on a strap column or a track row,
+    with room inside on the right for the summing node's way out on Metal4."""
+    column, step = rule("column"), rule("track_pitch")
+    half, space = rule("ring") // 2, rule("ring_space")
+    extent = extent_of(bands, guarded_only=True)
+    left = ((extent.left - space - half) // column) * column
+    right = up_to(extent.right + space + half + rule("ring_room"), column)
+    bottom = ((extent.bottom - space - half) // step) * step
+    top = up_to(extent.top + space + half, step)
+    return db.Box(left - half, bottom - half, right + half, top + half)
+
+
+def draw_cell(layout, name, ports, devices, matched=(), quiet=()):
+    """The top cell of one front-end cell, and the lines that the generator prints about it: bands of two
+    rows about a channel, stacked, a guard ring around the bands on the summing node, the capacitor arrays
+    to the right, and every net routed by the grid router. Devices come flat, instances already expanded.
+    The summing node and the quiet nets are routed first and kept apart from the others."""
     transistors, capacitors = split(name, devices)
     bodies = body_nets(name, transistors)
-    top = layout.create_cell(name)
-    shapes = shape_writer(layout, top)
-    via_reach = rule("via") // 2 + rule("strap_endcap")
+    supplies = {net: kind in WELL_KINDS for kind, net in bodies.items()}
 
     try:
         plan = placement.bands(name, transistors, matched)
@@ -233,119 +355,220 @@ def draw_cell(layout, name, ports, devices, matched=()):
         raise DrawError(str(error)) from None
     matched_names = {unit_name for band in plan for row in band for _group, units in row[2] for unit_name in units}
     parts = make_parts(layout, name, transistors, matched_names)
-
-    # rows of each band, and the nets that reach each band's channel
     drawn = [band_rows(layout, name, band, parts, bodies) for band in plan]
-    band_nets = [[] for _ in drawn]
-    for index, rows in enumerate(drawn):
-        for row in rows:
-            for net, _x in (row.stubs if row else []):
-                if net not in band_nets[index]:
-                    band_nets[index].append(net)
+    guarded = [holds_summing(rows) for rows in drawn]
 
-    # array nets that reach no row get a track in the lowest channel
-    array_nets = []
-    for device in capacitors:
-        for net in device["terminals"].values():
-            if net not in array_nets:
-                array_nets.append(net)
-    if not band_nets:
-        band_nets.append([])
-        drawn.append((None, None))
-    for net in array_nets:
-        if not any(net in nets for nets in band_nets):
-            band_nets[0].append(net)
-
-    # bands bottom up, each lower row, its channel and its upper row mirrored above it
-    stubs, tracks, base = [], [], 0
-    for index, (lower, upper) in enumerate(drawn):
-        nets = band_nets[index]
-        if index:
-            depth = -lower.cell.bbox().bottom if lower else 0
-            base = top.bbox().top + rule("band_space") + depth
-        track_y = {net: base + rule("channel_margin") + number * rule("track_pitch") for number, net in enumerate(nets)}
-        channel_top = base + 2 * rule("channel_margin") + max(len(nets) - 1, 0) * rule("track_pitch")
-        if lower:
-            top.insert(db.CellInstArray(lower.cell.cell_index(), db.Trans(0, base)))
-            for net, x in lower.stubs:
-                strap(shapes, x, base, track_y[net] + via_reach)
-                stubs.append((index, net, x))
-        if upper:
-            top.insert(db.CellInstArray(upper.cell.cell_index(), db.Trans(db.Trans.M0, 0, channel_top)))
-            for net, x in upper.stubs:
-                strap(shapes, x, track_y[net] - via_reach, channel_top)
-                stubs.append((index, net, x))
-        tracks.append(track_y)
-
-    # risers on Metal4 join a net's tracks across channels and to the arrays
-    block = top.bbox()
-    if block.empty():
-        block = db.Box(0, 0, 0, rule("channel_margin"))
-    places = {}
-    for index, track_y in enumerate(tracks):
-        for net in track_y:
-            places.setdefault(net, []).append(track_y[net])
-    riser_nets = [net for net in places if len(places[net]) > 1 or net in array_nets]
-    riser_x = {net: block.right + rule("array_clearance") + number * rule("riser_pitch") for number, net in enumerate(riser_nets)}
-    reach = {net: list(places[net]) for net in riser_nets}
-
-    # capacitor arrays
-    left = (riser_x[riser_nets[-1]] if riser_nets else block.right) + rule("riser_to_plate")
-    height = block.height() if transistors else None
+    # capacitor arrays, drawn once and placed by each attempt
+    by_name = {device["name"]: device for device in capacitors}
+    arrays = [matched_array(layout, f"{name}_{group}", slots_of[group], by_name, dummy_of[group], f"cell {name}, group {group}")
+              for group in matched_caps]
     unmatched = [device for device in capacitors if not any(device["group"] in (g, placement.dummy_group(g)) for g in matched_caps)]
-    bottom = block.bottom
-    for group in matched_caps:
-        placed = matched_array(layout, f"{name}_{group}", slots_of[group], {d["name"]: d for d in capacitors},
-                               dummy_of[group], f"cell {name}, group {group}")
-        # level with the top bands, where the summing node's devices are
-        extent = placed.cell.bbox()
-        move = db.Trans(left - placed.left, max(bottom, block.top - extent.height()) - placed.bottom)
-        top.insert(db.CellInstArray(placed.cell.cell_index(), move))
-        for net, plate, x, y in placed.links:
-            link(shapes, riser_x[net], x + move.disp.x, y + move.disp.y, plate, placed.join)
-            reach[net].append(y + move.disp.y)
-        left = (move * placed.cell.bbox()).right + rule("array_space")
-    if unmatched:
-        for net, plate, x, y, join in arrays(layout, top, name, unmatched, left, bottom, height):
-            link(shapes, riser_x[net], x, y, plate, join)
-            reach[net].append(y)
+    units = [(device, unit(layout, device, f"cell {name}, device {device['name']}")) for device in unmatched]
+    tie = bodies.get("sg13_hv_nmos", placement.RAILS["sg13_hv_nmos"])
 
-    # risers
-    half = rule("riser") // 2
-    end = rule("via") // 2 + rule("strap_endcap")
-    for net, x in riser_x.items():
-        for y in places[net]:
-            via(shapes, "via3", x, y)
-        shapes("metal4").insert(db.Box(x - half, min(reach[net]) - end, x + half, max(reach[net]) + end))
+    # a channel too tight for the router gets more tracks, at most three times
+    refusal = None
+    for spare in SPARE_TRACKS:
+        floor = floorplan(layout, name, drawn, guarded, supplies, tie, spare, arrays, units)
+        try:
+            grid, nets, ring_pin = routing_problem(floor, quiet)
+            routes = router.route(grid, nets, first=placement.SUMMING)
+            break
+        except router.RouteError as error:
+            refusal = error
+    else:
+        raise DrawError(f"cell {name}: {refusal}")
 
-    # tracks and labels, one label per net on its lowest track
-    half_track = rule("track") // 2
-    labelled = set()
-    for index, track_y in enumerate(tracks):
-        for net, y in track_y.items():
-            xs = [x for band, stub_net, x in stubs if band == index and stub_net == net]
-            for x in xs:
-                via(shapes, "via2", x, y)
-            if net in riser_x:
-                xs.append(riser_x[net])
-            left_end = min(xs) - rule("via") // 2 - rule("track_overhang")
-            right_end = max(xs) + rule("via") // 2 + rule("track_overhang")
-            if right_end - left_end < rule("track_least"):
-                right_end = left_end + rule("track_least")
-            track = db.Box(left_end, y - half_track, right_end, y + half_track)
-            shapes("metal3").insert(track)
-            if net in labelled:
+    top = draw(layout, name, ports, floor, grid, routes, ring_pin)
+    lines = []
+    if placement.SUMMING in routes:
+        summing = routes[placement.SUMMING]
+        lines.append(f"{name}: {placement.SUMMING} routed first, {wires.length_um(grid, summing):.2f} um of wire on "
+                     f"{', '.join(router.LAYERS[layer] for layer in summing.layers())} with {len(summing.vias())} vias")
+    return top, lines
+
+
+def floorplan(layout, name, drawn, guarded, supplies, tie, spare, arrays, units):
+    bands = stack(drawn, guarded, supplies, spare)
+    ring = ring_box(bands) if any(guarded) else None
+    summing_pin = None
+    if ring is not None:
+        x = ring.right - rule("ring") - rule("ring_room") // 2
+        summing_pin = db.Point(x - x % rule("column"), ring.top - rule("ring") // 2 + rule("summing_pin"))
+
+    block = extent_of(bands)
+    if ring is not None:
+        block += ring
+    if block.empty():
+        block = db.Box(0, 0, 0, 0)
+
+    # arrays right of the terminals' columns, level with the top of the block
+    links, placed = [], []
+    count = sum(len(array.links) for array in arrays) + 2 * len(units)
+    riser_left = up_to(block.right + rule("array_clearance"), rule("column"))
+    left = riser_left + count * rule("riser_pitch") + rule("riser_to_plate")
+    for array in arrays:
+        extent = array.cell.bbox()
+        move = db.Trans(left - array.left, max(block.bottom, block.top - extent.height()) - array.bottom)
+        placed.append((array.cell, move))
+        for net, plate, x, y in array.links:
+            links.append((net, plate, move * db.Point(x, y), array.join))
+        left = (move * extent).right + rule("array_space")
+    if units:
+        height = block.height() if any(band.lower or band.upper for band in bands) else None
+        found, cells = stack_arrays(layout, name, units, left, block.bottom, height)
+        placed += cells
+        links += found
+
+    # one terminal column per link, the summing node's inside the ring
+    terminals = []
+    x = riser_left
+    for net, plate, pad, join in links:
+        if net == placement.SUMMING and summing_pin is not None:
+            terminals.append(Terminal(net, summing_pin.x, pad.y, plate, pad, join))
+            continue
+        terminals.append(Terminal(net, x, pad.y, plate, pad, join))
+        x += up_to(rule("riser_pitch"), rule("column"))
+    return Floor(bands, supplies, ring, tie, placed, terminals, summing_pin)
+
+
+def routing_problem(floor, quiet):
+    """The grid over the floorplan with its blocked and held nodes, every net with its pins, and the nodes
+    where the ring may be tied."""
+    M1, M2, M3, M4 = range(4)
+    extent = extent_of(floor.bands)
+    if floor.ring is not None:
+        extent += floor.ring
+    for terminal in floor.terminals:
+        extent += db.Point(terminal.x, terminal.y)
+    if floor.summing_pin is not None:
+        extent += floor.summing_pin
+    if extent.empty():
+        extent = db.Box(0, 0, 0, 0)
+    grid = wires.make_grid(extent.enlarged(2 * rule("column"), 2 * rule("track_pitch")))
+
+    # rows block Metal1 and Metal2, the ring Metal1
+    for band in floor.bands:
+        for row, move in band.rows():
+            for layer, metal in ((M1, "metal1"), (M2, "metal2")):
+                box = row.cell.bbox_per_layer(row.cell.layout().layer(*LAYERS[metal]))
+                if not box.empty():
+                    wires.block(grid, layer, [move * box])
+    if floor.ring is not None:
+        wires.block(grid, M1, [polygon.bbox() for polygon in metal_loop(floor.ring).decompose_convex()])
+
+    pins, trunks, bare = {}, {}, {}
+
+    def add(net, node):
+        pins.setdefault(net, []).append((node,))
+
+    # straps into the channels, and each supply's wide strap along the channels it reaches
+    for band in floor.bands:
+        first = wires.row_of(grid, band.base) + 1
+        last = first + band.tracks - 1
+        columns = {}
+        for net, x, y, _edge in band.pins():
+            node = (M2, wires.column_of(grid, x), wires.row_of(grid, y))
+            add(net, node)
+            columns.setdefault(net, []).append(node[1])
+        for net, high in floor.supplies.items():
+            if net not in columns:
                 continue
-            labelled.add(net)
-            middle = track.center()
-            middle = db.Point(middle.x - middle.x % 5, middle.y)
-            label = db.Text(net, db.Trans(middle))
-            label.size = rule("track")
-            if net in ports:
-                shapes("metal3_pin").insert(track)
-                shapes("metal3_pin").insert(label)
-            else:
-                shapes("metal3_text").insert(label)
+            row = last - 2 if high else first + 1
+            left, right = min(columns[net]), max(columns[net])
+            right = max(right, left + 1)
+            trunks.setdefault(net, []).extend([((M3, left, row),), ((M3, right, row),)])
+            for column in range(left, right + 1):
+                for held in (row, row + 1):
+                    grid.reserve((M3, column, held), net)
+
+    # array terminals, each with the track below and above held for its stub
+    for terminal in floor.terminals:
+        node = (M4, wires.column_of(grid, terminal.x), wires.nearest_row(grid, terminal.y))
+        add(terminal.net, node)
+        for row in (node[2] - 1, node[2] + 1):
+            if 0 <= row < grid.rows:
+                grid.reserve((M4, node[1], row), terminal.net)
+
+    # the ring's tie on any strap column over its lower or upper side, the summing node's pin above the ring,
+    # and the summing node's wiring below Metal4 kept inside
+    confine, ring_pin = None, ()
+    if floor.ring is not None:
+        inner = floor.ring.enlarged(-rule("ring"), -rule("ring"))
+        middle = rule("ring") // 2
+        ends = (wires.column_of(grid, floor.ring.left + middle) + 1, wires.column_of(grid, floor.ring.right - middle) - 1)
+        sides = (wires.row_of(grid, floor.ring.bottom + middle), wires.row_of(grid, floor.ring.top - middle))
+        ring_pin = tuple((M2, column, row) for row in sides for column in range(ends[0], ends[1] + 1))
+        bare.setdefault(floor.tie, []).append(ring_pin)
+        summing_pin = (M4, wires.column_of(grid, floor.summing_pin.x), wires.row_of(grid, floor.summing_pin.y))
+        bare.setdefault(placement.SUMMING, []).append((summing_pin,))
+        columns, rows = wires.inside(grid, inner, (M1, M2, M3))
+        confine = router.Confine(M4, columns, rows)
+
+    nets = [router.Net(net, pins.get(net, []), trunks.get(net, []), confine if net == placement.SUMMING else None,
+                       bare.get(net, []), net == placement.SUMMING or net in quiet)
+            for net in sorted(set(pins) | set(trunks) | set(bare))]
+    return grid, nets, ring_pin
+
+
+def draw(layout, name, ports, floor, grid, routes, ring_pin):
+    """The top cell: rows, ring, arrays, the straps into the channels, the routed wires, the array links and
+    one label per net."""
+    top = layout.create_cell(name)
+    shapes = shape_writer(layout, top)
+    reach = rule("reach_metal2")
+
+    for band in floor.bands:
+        for row, move in band.rows():
+            top.insert(db.CellInstArray(row.cell.cell_index(), move))
+        for _net, x, y, edge in band.pins():
+            strap(shapes, x, min(y - reach, edge), max(y + reach, edge))
+
+    if floor.ring is not None:
+        ring = guard_ring(layout, f"{name}_guard_ring", floor.ring)
+        top.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
+
+    for cell, move in floor.arrays:
+        top.insert(db.CellInstArray(cell.cell_index(), move))
+
+    for route in routes.values():
+        wires.draw_route(grid, shapes, route)
+
+    # array links from their terminals
+    half = rule("reach_metal4")
+    for terminal in floor.terminals:
+        node_y = wires.point(grid, (3, 0, wires.nearest_row(grid, terminal.y))).y
+        shapes("metal4").insert(db.Box(terminal.x - rule("wire_metal4") // 2, min(node_y, terminal.y) - half,
+                                       terminal.x + rule("wire_metal4") // 2, max(node_y, terminal.y) + half))
+        link(shapes, terminal.x, terminal.pad.x, terminal.pad.y, terminal.plate, terminal.join)
+
+    # the ring's tie
+    if ring_pin:
+        for node in routes[floor.tie].pins:
+            if node in ring_pin:
+                middle = wires.point(grid, node)
+                via(shapes, "via1", middle.x, middle.y)
+
+    # labels: the summing node's pin on Metal4 above the ring, every other net on its longest run
+    for net, route in sorted(routes.items()):
+        if net == placement.SUMMING and floor.summing_pin is not None:
+            node = (3, wires.column_of(grid, floor.summing_pin.x), wires.row_of(grid, floor.summing_pin.y))
+            place = (3, wires.wire_box(grid, 3, node, node, False))
+        else:
+            place = wires.label_place(grid, route)
+        if place is None:
+            node = route.pins[0]
+            place = (node[0], wires.wire_box(grid, node[0], node, node, False))
+        layer, box = place
+        metal = wires.METALS[layer]
+        middle = box.center()
+        text = db.Text(net, db.Trans(db.Point(middle.x - middle.x % 5, middle.y - middle.y % 5)))
+        text.size = rule("track")
+        if net in ports:
+            shapes(f"{metal}_pin").insert(box)
+            shapes(f"{metal}_pin").insert(text)
+        else:
+            shapes(f"{metal}_text").insert(text)
 
     # origin at the lower left
     extent = top.bbox()
@@ -354,8 +577,8 @@ def draw_cell(layout, name, ports, devices, matched=()):
 
 
 def link(shapes, riser, x, y, plate, join):
-    """From a riser to an array's link end: on TopMetal1 through an island for a top plate, on Metal5 for a
-    bottom plate."""
+    """From a terminal's stub to an array's link end: on TopMetal1 through an island for a top plate, on
+    Metal5 for a bottom plate."""
     island = rule("island") // 2
     if plate == "top":
         shapes("metal5").insert(db.Box(riser - island, y - island, riser + island, y + island))
@@ -368,20 +591,18 @@ def link(shapes, riser, x, y, plate, join):
         via(shapes, "via4", riser, y)
 
 
-def arrays(layout, top, name, capacitors, left, bottom, height):
+def stack_arrays(layout, name, units, left, bottom, height):
     """Capacitor arrays without a matched group, stacked from the bottom. Returns their link ends as
-    (net, plate, x, y, join): the top plate at the first unit's middle, the bottom plate at the plate's
-    lower edge."""
-    parts = [unit(layout, device, f"cell {name}, device {device['name']}") for device in capacitors]
-    columns = columns_to_fit(parts, [device["multiplier"] for device in capacitors], height)
-    links = []
-    for device, part in zip(capacitors, parts):
-        placed = array(layout, f"{name}_{device['name']}", device, part, columns)
-        move = db.Trans(left - placed.plate.left, bottom - placed.plate.bottom)
-        top.insert(db.CellInstArray(placed.cell.cell_index(), move))
-        plate = move * placed.plate
+    (net, plate, point, join), the top plate's at the first unit's middle and the bottom plate's at the
+    plate's lower edge, and the placed cells as (cell, move)."""
+    columns = columns_to_fit([part for _device, part in units], [device["multiplier"] for device, _part in units], height)
+    links, placed = [], []
+    for device, part in units:
+        built = array(layout, f"{name}_{device['name']}", device, part, columns)
+        move = db.Trans(left - built.plate.left, bottom - built.plate.bottom)
+        placed.append((built.cell, move))
+        plate = move * built.plate
         bottom = plate.top + rule("array_space")
-        plus = move * placed.plus
-        links.append((device["terminals"]["plus"], "top", plus.x, plus.y, placed.join))
-        links.append((device["terminals"]["minus"], "bottom", plate.left + rule("link"), placed.minus_y + move.disp.y, placed.join))
-    return links
+        links.append((device["terminals"]["plus"], "top", move * built.plus, built.join))
+        links.append((device["terminals"]["minus"], "bottom", db.Point(plate.left + rule("link"), built.minus_y + move.disp.y), built.join))
+    return links, placed

@@ -6,7 +6,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 
-from aalvane.devices import DeviceListError, flatten, matched_groups, read_source  # noqa: E402
+from aalvane.devices import DeviceListError, flatten, matched_groups, quiet_nets, read_source  # noqa: E402
 from aalvane.layout.cells import draw_cell  # noqa: E402
 from aalvane.layout.parts import DrawError  # noqa: E402
 from aalvane.layout.rules import DBU, TECHNOLOGY  # noqa: E402
@@ -40,17 +40,21 @@ def main(source, folder):
             layout = db.Layout()
             layout.dbu = DBU
             layout.technology_name = TECHNOLOGY
-            drawn[name] = (layout, draw_cell(layout, name, body["ports"], flatten(data, name), matched_groups(data, name)))
+            drawn[name] = (layout, *draw_cell(layout, name, body["ports"], flatten(data, name), matched_groups(data, name),
+                                              quiet_nets(data, name)))
     except (DeviceListError, DrawError) as error:
         print(f"aalvane.layout: {error}", file=sys.stderr)
         return 1
 
     os.makedirs(folder, exist_ok=True)
-    for name, (layout, top) in drawn.items():
+    for name, (layout, top, lines) in drawn.items():
         write_gds(layout, top, os.path.join(folder, f"{name}.gds"))
         extent = top.dbbox()
         print(f"{name}: {extent.width():.2f} um wide, {extent.height():.2f} um high, {extent.width() * extent.height():.1f} um2")
+        for line in lines:
+            print(line)
     return 0
 
 
-sys.exit(main(globals().get("devices"), globals().get("out")))
+if __name__ == "__main__":
+    sys.exit(main(globals().get("devices"), globals().get("out")))

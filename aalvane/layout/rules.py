@@ -13,17 +13,24 @@ CAPACITORS = {"cap_cmim": "cmim"}
 
 LAYERS = {
     "activ": (1, 0),
+    "psd": (14, 0),
     "poly": (5, 0),
     "cont": (6, 0),
     "metal1": (8, 0),
+    "metal1_pin": (8, 2),
+    "metal1_text": (8, 25),
     "via1": (19, 0),
     "metal2": (10, 0),
+    "metal2_pin": (10, 2),
+    "metal2_text": (10, 25),
     "via2": (29, 0),
     "metal3": (30, 0),
     "metal3_pin": (30, 2),
     "metal3_text": (30, 25),
     "via3": (49, 0),
     "metal4": (50, 0),
+    "metal4_pin": (50, 2),
+    "metal4_text": (50, 25),
     "via4": (66, 0),
     "metal5": (67, 0),
     "mim": (36, 0),
@@ -50,15 +57,12 @@ RULES = {
     "via_end_margin": 0.20,
     "device_space": 1.00,
 
-    # straps and tracks
+    # straps and the routing grid: strap columns along x, tracks along y
     "strap": 0.20,
     "strap_endcap": 0.10,
     "column": 0.46,
     "track": 0.30,
     "track_pitch": 0.60,
-    "track_overhang": 0.25,
-    "track_least": 1.00,
-    "channel_margin": 1.20,
 
     # wells, taps and oxide
     "oxide_margin": 0.40,
@@ -67,6 +71,27 @@ RULES = {
     "well_space": 3.50,  # wells on different nets, NBL.c asks 3.2
     "well_tap_enclosure": 0.24,
     "band_space": 3.00,  # a band's upper row to the next band's lower row, n-well included
+
+    # The router's wires: width across and reach past the last node along. A via takes the 0.05 um that
+    # V1.c1 and Vn.c1 ask on two opposite sides from the width on Metal1 and Metal3 and from the reach on
+    # Metal2 and Metal4, so wires on neighbouring nodes keep M1.b and Mn.b whichever way they end.
+    "wire_metal1": 0.29,
+    "reach_metal1": 0.105,
+    "wire_metal2": 0.20,
+    "reach_metal2": 0.145,
+    "wire_metal3": 0.30,
+    "reach_metal3": 0.105,
+    "wire_metal4": 0.20,
+    "reach_metal4": 0.145,
+    "obstacle_space": 0.25,  # kept from a drawn shape of another net, above M1.b, Mn.b and Mn.e
+
+    # guard ring: a 1 um ptap1 strip, as the body ties; 1.2 um from any row keeps NW.f1 (0.62) and TGO.c (0.34)
+    "ring": 1.00,
+    "ring_space": 1.20,
+    "ring_cont_enclosure": 0.07,  # Cnt.c, as the kit's ptap1 draws it
+    "psd_enclosure": 0.03,  # pSD.c1
+    "ring_room": 2.00,  # inside the ring, right of the rows, for the summing node's way up to Metal4
+    "summing_pin": 1.80,  # the summing node's pin on Metal4, above the centre of the ring's upper side
 
     # one tie row must reach every finger end, kept under the kit's 20 um of LU.a and LU.b
     "latchup_reach": 19.0,

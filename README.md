@@ -18,7 +18,7 @@ in signoff/pending, which CI prints.
 ## Commands
 
     make          # device tables, then the sizing, netlists, benches and GDS of both variants, under build/
-    make check    # unit tests, `signoff run` of both variants and the centroid checks side by side on what make built, then the agreement checks
+    make check    # unit tests, `signoff run` of both variants and the centroid and ring checks side by side on what make built, then the agreement checks
 
 Both set up what they need on a fresh machine: make creates a Python environment in .venv and
 installs the package into it. `.ci/run` installs the system packages that it uses, checks that
@@ -100,8 +100,9 @@ fails on the last two.
 | tables/ | the generated fit and device tables, committed; make rebuilds them into build/tables/ |
 | aalvane/devices.py | reads and checks a device list, and flattens a cell's instances |
 | aalvane/netlist.py | writes build/VARIANT/netlist/CELL.spice |
-| aalvane/layout/ | the klayout.db generator, writes build/VARIANT/gds/CELL.gds; placement.py holds the placement rule (bands, common-centroid patterns, dummies, the capacitor array), and picture.py draws the layout pictures |
+| aalvane/layout/ | the klayout.db generator, writes build/VARIANT/gds/CELL.gds; placement.py holds the placement rule (bands, common-centroid patterns, dummies, the capacitor array), guard.py draws the summing node's guard ring, router.py is the grid router (plain Python) and wires.py lays its grid over a cell and draws its wires, and picture.py draws the layout pictures |
 | aalvane/checks/centroid.py | holds the members of every matched group in the GDS to one centroid (run by klayout) |
+| aalvane/checks/ring.py | holds the summing node's devices and its wiring on Metal1 to Metal3 inside one closed ptap ring on VSS (run by klayout) |
 | benches/ | bench templates, filled per variant into build/VARIANT/benches/ and run by `signoff`; loop.py and rate.py are command benches |
 | study/ | short simulations behind figures in the documents (fixed_rate.py, rate_tstep.py, recharge_switch.py and the junction studies) |
 | signoff/ | frontend.toml, the locked frontend.limits.toml, pending |
