@@ -168,36 +168,25 @@ def check_cell(cell, body, known):
     result = {"ports": list(ports), "devices": devices}
     if placed:
         result["instances"] = placed
+    # groups that must share a centroid, and nets that the router keeps apart
     if "matched" in body:
-        result["matched"] = check_matched(cell, body["matched"], devices)
+        groups = {device["group"] for device in devices}
+        result["matched"] = check_names(cell, "matched", body["matched"], groups, "group", "which no device of the cell is in")
     if "quiet" in body:
-        result["quiet"] = check_quiet(cell, body["quiet"], used)
+        result["quiet"] = check_names(cell, "quiet", body["quiet"], used, "net", "which no device of the cell reaches")
     return result
 
 
-def check_quiet(cell, quiet, used):
-    """The nets that the router keeps apart from the others: each named once, each a net of the cell."""
-    if not isinstance(quiet, list) or not all(isinstance(net, str) and NET.match(net) for net in quiet):
-        raise DeviceListError(f"cell {cell}: field 'quiet' must be a list of net names")
-    for net in quiet:
-        if quiet.count(net) > 1:
-            raise DeviceListError(f"cell {cell}: field 'quiet' names net {net} twice")
-        if net not in used:
-            raise DeviceListError(f"cell {cell}: field 'quiet' names net {net}, which no device of the cell reaches")
-    return list(quiet)
-
-
-def check_matched(cell, matched, devices):
-    """The groups that must share a centroid: each named once, each a group of this cell's own devices."""
-    if not isinstance(matched, list) or not all(isinstance(group, str) and NET.match(group) for group in matched):
-        raise DeviceListError(f"cell {cell}: field 'matched' must be a list of group names")
-    groups = {device["group"] for device in devices}
-    for group in matched:
-        if matched.count(group) > 1:
-            raise DeviceListError(f"cell {cell}: field 'matched' names group {group} twice")
-        if group not in groups:
-            raise DeviceListError(f"cell {cell}: field 'matched' names group {group}, which no device of the cell is in")
-    return list(matched)
+def check_names(cell, field, names, known, noun, absence):
+    """A field that lists names: each given once, each one of those known."""
+    if not isinstance(names, list) or not all(isinstance(name, str) and NET.match(name) for name in names):
+        raise DeviceListError(f"cell {cell}: field '{field}' must be a list of {noun} names")
+    for name in names:
+        if names.count(name) > 1:
+            raise DeviceListError(f"cell {cell}: field '{field}' names {noun} {name} twice")
+        if name not in known:
+            raise DeviceListError(f"cell {cell}: field '{field}' names {noun} {name}, {absence}")
+    return list(names)
 
 
 def flatten(data, cell, prefix="", nets=None):

@@ -481,8 +481,10 @@ count-rate bench. Each is now covered as follows.
      - The ideal follower in benches/rate.sp and the test of the first event above.
    * - N4
      - A ring check that holds the generator's own rule, so the clean layout passes
-     - Not built yet: the guard ring and its check come with their own issue
-       (aalvane:layout:guard_ring and aalvane:check:ring in signoff/pending).
+     - The ring check (aalvane/checks/ring.py) passes both variants in make check, and the
+       guard_ring_deleted fault makes it fail in both sign-off runs; tests/test_ring.py holds
+       a gap, an IN diffusion outside and IN crossing on Metal3 each one grid step past the
+       rule, and IN leaving on Metal4 as a pass.
    * - N5
      - The unmet stretch row under a project key, with the prediction held at the ceiling
      - aalvane:miss:linearity_2u6_ceiling in signoff/pending, and the agreement check of
@@ -546,9 +548,9 @@ eight cases:
      - The bands leave no room for the guard ring that the next part draws around the input
        pair (band 3), the switches' inner devices (band 4) and IN's Metal3.
      - medium
-     - Left to the guard ring's own issue, which will move the bands and measure every row
-       again.
-     - aalvane:layout:guard_ring in signoff/pending.
+     - The guard ring's change stacks the bands with room for a side of the ring between
+       them, and every row was measured again.
+     - doc/layout.rst (section Guard ring) and the figures of doc/integrator.rst.
    * - P6
      - LVS of the dummies is asserted, not shown: a deck that dropped shorted devices in both
        views would pass with every dummy deleted.
@@ -583,3 +585,91 @@ loaded line less than half as steep as the unloaded one no longer counts the cur
 bench now holds such a sweep to the unloaded sweep's line (tests/test_rate.py: a held flat sweep
 against a hand value, loaded lines at 0.51 and 0.49 of the unloaded slope, and a falling
 unloaded sweep refused).
+
+Review of the guard ring and the router
+---------------------------------------
+
+The layout generator's second part rings the summing node's two bands with a ptap1 guard ring
+and routes every net with our own grid router on Metal1 to Metal4, in place of the one track
+per net and channel (doc/layout.rst). One review read only the requirements, the plan and a note
+of these changes, with its own calculations from the kit's rule and extraction decks (no
+simulation). Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - If IN's label went on its longest Metal3 run, as for the other nets, IN's pin would lie
+       inside the ring on Metal3, and a chip-level tool would join IN there, below Metal4.
+     - medium
+     - None needed: the note left out that IN's label and pin shape go on Metal4 at the top
+       edge of the block, 1.8 µm above the ring. The other ports' pins at the block's edge are
+       for the LEF abstract.
+     - tests/test_layout.py (IN's label on 50/2); aalvane:next:lef in signoff/pending.
+   * - Q2
+     - Nothing bounded the coupling of the switching nets onto the T-switches' middle nodes and
+       TOP. A control wire run beside the dump switch's middle node adds up to Cx·3.3 V to
+       every event: 0.3 fF is 1 fC, the area monitor's share of the calibration row.
+     - medium
+     - The device list names quiet nets (each T-switch's MID, the injector's TOP). The router
+       takes them right after IN, and another net pays ten track pitches for a node beside
+       their wires. Extracted coupling to the switching nets: Xdump_MID 19.0 fF before the
+       router, 1.3 fF now; Xreset_MID 31.3 fF and 2.7 fF; TOP, BOTTOM apart, 3.8 fF and
+       2.9 fF (beam-loss; the area monitor alike). A first version of the router without
+       them had put INJ_DUMP beside TOP (4.4 fF).
+     - tests/test_router.py (a quiet net kept a track away, and passed beside where there is
+       no other way), tests/test_devices.py (the quiet field), doc/layout.rst (the coupling
+       tables). The injector's own δ is the calibration bench's, not built yet.
+   * - Q3
+     - The deleted-ring fault tests one clause of the ring check only: a check that read the
+       ring's PCell instances or its Metal1 would miss a missing corner, and an untied ring or
+       an IN shape outside would pass unless tested.
+     - medium
+     - The check reads the merged ptap geometry, so a missing corner square is a ring with a
+       gap. Every other clause has its own case with a shape one grid step (5 nm) past the
+       limit. The fault's ``says`` is the check's own message, so a build that writes no GDS
+       does not count as a catch.
+     - tests/test_ring.py: a 5 nm gap, a diffusion 5 nm outside and one 5 nm over the band,
+       IN over the ring on Metal3 (one side and both, in both orders), the ring on VDD, with
+       no contact and unlabelled, two rings in both orders, two holes.
+   * - Q4
+     - The check passed on an empty set: a net that reaches no device (a label on the wrong
+       layer, a connectivity layer left out) holds nothing outside the ring.
+     - medium
+     - The check fails when the net reaches no diffusion and no gate. A label of another
+       spelling fails as a net that no shape is labelled with.
+     - tests/test_ring.py (IN labelled on its Metal4 way out alone, and no IN label).
+   * - Q5
+     - The generator's second and third attempts, with spare tracks, widen the ring and were
+       not run; a ptap1 size written before routing would then fail LVS.
+     - low
+     - signoff's LVS takes ptap1 as a wire, so no ptap size is compared. A test makes the
+       router refuse the first attempt and checks that the channel grows by two tracks and
+       that the ring check passes. DRC and LVS were not run on such a build.
+     - tests/test_layout.py (a refused first attempt, and a net refused at every attempt
+       that writes no GDS).
+   * - Q6
+     - The note gave IN's couplings for the beam-loss channel only, and no row figures.
+     - low
+     - Both variants are in doc/layout.rst, and every row was measured again at every corner.
+     - doc/layout.rst (section Summing node), doc/integrator.rst.
+
+The review also worked through cases that hold: the ring sits at the substrate's potential, so
+it moves neither the junction leakage of the switches' inner devices nor their bias, and
+neither Magic nor ngspice models what it collects (Q7). IN's smaller capacitance raises the
+feedback factor while integrating and changes the charge per event by a constant only (Q8).
+The wire widths, reaches, spacings, via enclosures and least areas of the router keep the
+kit's rules (Q9). The ring's strips, corners and spacings keep Cnt.b, LU.d1, NW.f, TGO.b and
+pSD.j1 (Q10), and the note's areas recompute (Q11).
+
+After the review the area monitor's linearity at tt came out 22.7 % from its prediction in the
+sign-off run of the router's first version, against 20 % allowed. With the quiet nets it reads
+0.344 % against the predicted 0.276 %, 19.8 % apart, which agrees by a thin margin. The
+solver's own error at the bench's tolerances moved the same figure by more than that before
+(finding D3), and the law still lacks the TOP wiring (C5).

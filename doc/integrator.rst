@@ -195,8 +195,8 @@ Figures
 
 The table holds the tool's prediction and the figure that `signoff run` measured on the
 netlist extracted from the GDS, over the seven corners. The measured figures come from
-``signoff run signoff/frontend.toml -D variant=...`` in .ci/run of commit 12fd5da on a clean
-clone on 2026-12-20, on the common-centroid placement of doc/layout.rst. The offset sigma is
+``signoff run signoff/frontend.toml -D variant=...`` in the sign-off runs of commit 6015753 on
+2026-12-20, with the guard ring and the router of doc/layout.rst. The offset sigma is
 from 40 fixed-seed samples at tt, whose own standard error is about 11 %, so the two variants
 read different sigmas of the same OTA.
 
@@ -224,7 +224,7 @@ sheets side by side in build/VARIANT/measured.md.
    * - OTA unity-gain frequency, ac.ugf_mhz
      -
      - 23.5 MHz (tt)
-     - 18.79 MHz to 25.65 MHz, 21.63 MHz at tt
+     - 19.28 MHz to 26.33 MHz, 22.21 MHz at tt
      - the same
    * - supply current, dc.idd_ua
      - ≤ 200 µA
@@ -234,31 +234,34 @@ sheets side by side in build/VARIANT/measured.md.
    * - offset sigma, dc.offset_mv
      - ≤ 2 mV
      - 0.977 mV
-     - 0.815 mV
-     - 0.978 mV
+     - 1.002 mV
+     - 0.889 mV
    * - phase margin, loop.pm_deg
      - ≥ 60°
      - not predicted
-     - 70.2° (reset, ff_cold)
-     - 71.0° (reset, ff_cold)
+     - 71.1° (reset, ff_cold)
+     - 71.8° (reset, ff_cold)
    * - area, integrator.area_um2
      - ≤ 50,000 µm² (stretch)
      - not predicted
-     - 31,488 µm²
-     - 30,075 µm²
+     - 30,068 µm²
+     - 28,682 µm²
 
-The placement of doc/layout.rst doubled the OTA's extracted wiring capacitance (834 fF against
-407 fF), because every matched finger is a device of its own with its own straps and the
-nets run through two channels and the risers. The loop's phase margin fell by about 2.5° and
-the OTA's unity-gain frequency by 5 %. Before it (.ci/run of commit 32129b8) the rows read
-72.7° and 73.4°, 22.86 MHz at tt, and offsets of 0.861 mV and 0.957 mV.
+The router cut the OTA's extracted wiring capacitance from 834 fF to 648 fF, and the beam-loss
+integrator's from 1247 fF to 1040 fF, against the one-track-per-net channels of commit ef0da64
+(signoff's pex). The loop's phase margin rose by about 0.8° and the OTA's unity-gain frequency
+by 2.7 %. The channels of commit ef0da64 read 70.2° and 71.0°, 21.63 MHz at tt, and offsets of
+0.815 mV and 0.978 mV. The common-centroid placement before them had doubled the OTA's wiring
+capacitance (407 fF on the strip layout of commit 32129b8). The offset moves between layouts
+because the extracted netlists number their devices apart, so the 40 fixed seeds fall on other
+devices (doc/ota.rst).
 
 Summing-node leakage
 --------------------
 
 benches/leak.sp forces IN to VCM, holds every T-switch off with its tie closed, and steps OUT
 over the swing (doc/tswitch.rst gives the deck and the figures per corner). In the same
-``signoff run`` of each variant in .ci/run of commit 12fd5da:
+``signoff run`` of each variant of commit 6015753:
 
 .. list-table::
    :header-rows: 1
@@ -340,8 +343,7 @@ own breakpoints. A run that proves too short for its window is run again 1.5 tim
 at most twice. A rate of zero or below fails the run.
 
 The extractor writes every finger and every capacitor unit as a device of its own, 126
-transistors and 90 cap_cmim units (dummies included) in the beam-loss block of commit
-12fd5da. Before its runs the bench merges each set of identical devices between the same nets
+transistors and 90 cap_cmim units (dummies included) in the beam-loss block. Before its runs the bench merges each set of identical devices between the same nets
 into one instance with the set's multiplier (netlist.merge_parallel), and a drain and source
 may swap within a set when their areas and perimeters swap with them. That leaves 49 devices.
 On the strip layout before the common-centroid placement (102 transistors and 51 units, 55
@@ -371,8 +373,8 @@ The bench prints the rate and deviation at every current, and these figures:
    * - rate.least_spacing_ns
      - the least time between two event starts over every run
 
-The figures below come from .ci/run of commit 12fd5da on a clean clone on 2026-12-20, on the
-netlists that signoff extracted. ``make rate-figures`` collected them into
+The figures below come from the sign-off runs of commit 6015753 on 2026-12-20, on the netlists
+that signoff extracted. ``make rate-figures`` collected them into
 doc/rate_figures.csv and wrote the tables that follow (doc/rate_figures.rst), and
 ``make plot`` drew doc/rate_error.png from the same file. Each variant's rates are given at
 tt and at the corner of its greatest linearity figure.
@@ -383,21 +385,23 @@ tt and at the corner of its greatest linearity figure.
 
    Deviation of the count rate from each sweep's relative-weighted line, every corner.
 
-The linearity row holds at every corner in both variants, at 0.320 % at worst in the
-beam-loss channel (ss_hot) and 0.360 % in the area monitor (sf). Before the common-centroid
-placement (.ci/run of commit 32129b8) they read 0.350 % and 0.403 %. The stretch row to 2.6 µA
-is not met. Both requests ask more than their ceiling there, the timing holds the rate at
-the ceiling, and the line bends by the shortfall (9.80 % to 19.84 % and 7.10 % to 17.98 %
-over the corners). That is a property of the requests, and it stands in signoff/pending.
+The linearity row holds at every corner in both variants, at 0.332 % at worst in the
+beam-loss channel (ss_hot) and 0.344 % in the area monitor (tt). With the one-track-per-net
+channels (commit ef0da64) they read 0.320 % and 0.360 %, and before the common-centroid
+placement (commit 32129b8) 0.350 % and 0.403 %. The stretch row to 2.6 µA is not met. Both
+requests ask more than their ceiling there, the timing holds the rate at the ceiling, and the
+line bends by the shortfall (10.59 % to 20.37 % and 10.36 % to 20.05 % over the corners). That
+is a property of the requests, and it stands in signoff/pending.
 
-I/Qref at 1 µA would read 1000.4 kHz and 5002.5 kHz, but the block moves 1032.9 fC and
-217.6 fC per event there without the load, 3.3 % and 8.9 % above Cref·Vref. The area monitor's
-share was 13.7 % on the strip layout before the common-centroid placement, where Cref's units
-stood beside the channel. A fixed-rate study of that earlier extracted block
+I/Qref at 1 µA would read 1000.4 kHz and 5002.5 kHz, but the block moves 1019.6 fC and
+206.4 fC per event there without the load, 2.0 % and 3.3 % above Cref·Vref. The area monitor's
+share was 8.9 % with the one-track-per-net channels and 13.7 % on the strip layout before the
+common-centroid placement, where Cref's units stood beside the channel. The router's quiet
+nets keep the switching wires off TOP (doc/layout.rst). A fixed-rate study of that earlier extracted block
 (study/fixed_rate.py, tt, 100 nA) put almost all of the excess on the wiring capacitance between
 the TOP and BOTTOM nets, 36.1 fF and 29.6 fF, which the extraction adds to Cref. It was not run
 again on the new array. The tie and dump switches release about −3 fC per event with 1 ns edges. The
-charge per event grows from 100 nA to 1 µA by 0.53 % and 0.64 %, where the law gives 0.45 %,
+charge per event grows from 100 nA to 1 µA by 0.48 % and 0.46 %, where the law gives 0.45 %,
 so the rate bends below the line at 1 µA as predicted.
 
 Predictions against the bench at tt, from the agreement check of the same run
@@ -412,37 +416,38 @@ Predictions against the bench at tt, from the agreement check of the same run
      - Area monitor
    * - rate.linearity_pct
      - 0.276 %
-     - 0.309 % (10.7 %)
-     - 0.289 % (4.3 %)
+     - 0.296 % (6.7 %)
+     - 0.344 % (19.8 %)
    * - rate.linearity_2u6_pct
      - 16.15 %
-     - 15.01 % (7.6 %)
-     - 12.69 % (27.3 %, listed)
+     - 15.67 % (3.1 %)
+     - 15.39 % (4.9 %)
    * - rate.qref_fc
      - 999.6 fC and 199.9 fC
-     - 1025.6 fC (2.5 %)
-     - 214.9 fC (7.0 %)
+     - 1012.3 fC (1.3 %)
+     - 204.3 fC (2.1 %)
    * - rate.qref_noload_fc
      - 1004.6 fC and 200.9 fC
-     - 1032.9 fC (2.7 %)
-     - 217.6 fC (7.7 %)
+     - 1019.6 fC (1.4 %)
+     - 206.4 fC (2.7 %)
    * - rate.first_event_us
      - 120.5 µs and 36.0 µs
      - 121.4 µs (0.8 %)
-     - 34.78 µs (3.5 %)
+     - 35.78 µs (0.6 %)
    * - rate.least_spacing_ns
      - 500 ns and 100 ns
      - 500.41 ns (0.1 %)
      - 100.41 ns (0.4 %)
 
 The predictions of Qref count neither the TOP wiring nor the switches' charge, because the
-tool has no model of the layout's wiring or of channel charge. The wiring is about 7.5 % of
-Cref in the area monitor. Its measured Qref lets 2.6 µA ask only 12.1 MHz of its 10 MHz
-ceiling, not 13 MHz, so its stretch figure is listed as a miss of the agreement check. Its
-linearity agrees within 20 %. On the strip layout before the common-centroid placement it
-read about 0.39 % at tighter solver tolerances, 29 % from the prediction (see the solver's
-error below): the ramp error acts on all of TOP's capacitance, and 15 fF from OUT to TOP added
-a share that grows with the current, neither of which is in the law.
+tool has no model of the layout's wiring or of channel charge. The area monitor moves 2.2 %
+more than Cref·Vref per event, against 7.5 % with the one-track-per-net channels, whose Qref
+let 2.6 µA ask only 12.1 MHz of the 10 MHz ceiling and kept its stretch figure 27.3 % from the
+prediction. Now 2.6 µA asks 12.7 MHz, and the figure agrees within 4.9 %. Its linearity agrees
+only just, 19.8 % from the prediction. On the strip layout before the common-centroid
+placement it read about 0.39 % at tighter solver tolerances, 29 % from the prediction (see the
+solver's error below): the ramp error acts on all of TOP's capacitance, and 15 fF from OUT to
+TOP added a share that grows with the current, neither of which is in the law.
 
 The first event at 10 nA with the load is predicted as Cf·(VTH − VCM)/I + τload.
 tests/test_rate_bench.py runs that point on a fresh extraction and holds it within 3 % of
@@ -450,12 +455,13 @@ the same formula with the netlist's Cf and its IN–OUT wiring, and holds the ch
 at 1 µA without the load within 2 % of (Cref + wiring)·Vref from the netlist.
 
 tstep was checked at the loaded 1 µA point at tt on the merged netlist (study/rate_tstep.py,
-on the build of commit 12fd5da). The beam-loss channel reads 974.271 kHz at tstep = 50 ns and
-974.302 kHz at 10 ns, 0.0032 % apart. The area monitor reads 4648.88 kHz at 10 ns and
-4651.52 kHz at 2 ns, 0.057 % apart against the 0.05 % asked, with 60 events in both runs. The
-miss stands in signoff/pending. On the strip layout before the common-centroid placement the
-area monitor's two runs settled into bursts of five and of four events, two stable regimes of
-the loaded loop in which IN sits apart at the burst starts, and stood 0.26 % apart.
+on the build of commit 6015753). The beam-loss channel reads 987.384 kHz at tstep = 50 ns and
+987.123 kHz at 10 ns, 0.026 % apart, with 124 events in both runs. The area monitor reads
+4893.67 kHz at 10 ns and 4894.48 kHz at 2 ns, 0.017 % apart, with 62 events in both. Both
+are within the 0.05 % asked. With the one-track-per-net channels (commit 12fd5da) the area
+monitor's two runs stood 0.057 % apart, and on the strip layout before the common-centroid
+placement they settled into bursts of five and of four events, two stable regimes of the
+loaded loop in which IN sits apart at the burst starts, and stood 0.26 % apart.
 
 The solver's own error was measured with study/rate_accuracy.py at tt, on the merged and
 the whole netlist, at ngspice's default tolerances and at reltol = 1e-4 with a fifth of the
@@ -638,7 +644,7 @@ monitor's unloaded figure lies between 0.27 % and 0.36 %), so no trend can be re
 its own length the area monitor's injector falls behind altogether: its unloaded 1 µA run
 and its loaded 300 nA run are held at the ceiling, and OUT runs to the rail.
 
-In the sign-off run of commit 12fd5da the fault entry fails spec:linearity in both
+In the sign-off run of commit 6015753 the fault entry fails spec:linearity in both
 variants. Its linearity per corner, without the fault and with it, in per cent (the row takes
 the worse sweep, against 1 %):
 
@@ -651,58 +657,58 @@ the worse sweep, against 1 %):
      - Area monitor, clean
      - Area monitor, slow MLOW
    * - tt
-     - 0.309 / 0.076
-     - 0.238 / 1.471
-     - 0.289 / 0.090
-     - 61.8 / 1885
+     - 0.296 / 0.048
+     - 0.221 / 1.138
+     - 0.344 / 0.092
+     - 77.0 / 157.1
    * - ss
-     - 0.290 / 0.055
-     - 0.215 / 2.191
-     - 0.354 / 0.134
-     - 80.8 / 630.1
+     - 0.285 / 0.132
+     - 0.205 / 1.996
+     - 0.302 / 0.087
+     - 94.5 / 173.0
    * - ff
-     - 0.308 / 0.169
-     - 0.296 / 0.609
-     - 0.244 / 0.232
-     - 43.2 / 16045
+     - 0.303 / 0.116
+     - 0.261 / 0.615
+     - 0.335 / 0.093
+     - 60.2 / 629.1
    * - sf
-     - 0.285 / 0.094
-     - 0.232 / 1.698
-     - 0.360 / 0.073
-     - 62.2 / 1919
+     - 0.292 / 0.067
+     - 0.219 / 1.693
+     - 0.285 / 0.226
+     - 76.9 / 157.9
    * - fs
-     - 0.314 / 0.059
-     - 0.259 / 1.179
-     - 0.221 / 0.079
-     - 61.3 / 18221
+     - 0.303 / 0.062
+     - 0.265 / 0.898
+     - 0.340 / 0.259
+     - 77.0 / 156.3
    * - ss_hot
-     - 0.320 / 0.106
-     - 0.061 / 4.537
-     - 0.324 / 0.122
-     - 81.7 / 1688
+     - 0.332 / 0.113
+     - 0.070 / 4.500
+     - 0.335 / 0.250
+     - 93.2 / 149.6
    * - ff_cold
-     - 0.255 / 0.039
-     - 0.252 / 0.130
-     - 0.258 / 0.072
-     - 41.7 / 538.3
+     - 0.271 / 0.046
+     - 0.252 / 0.089
+     - 0.307 / 0.199
+     - 60.2 / 147.0
 
-The beam-loss channel is caught at five of its seven corners, all through the loaded sweep,
-and missed at ff and ff_cold, where the faster switch recharges within the burst spacing.
+The beam-loss channel is caught at four of its seven corners, all through the loaded sweep,
+and missed at ff, fs and ff_cold, where the faster switch recharges within the burst spacing.
 The entry needs only one corner, so it holds, but the margin is thin, as the review of the
-bench foresaw (finding C3). On the strip layout before the common-centroid placement
-(commit 7fdf368) it was caught at four corners, with figures of 0.734 % to 4.598 % under the
-fault.
+bench foresaw (finding C3). With the one-track-per-net channels (commit 12fd5da) it was caught
+at five corners (1.179 % to 4.537 %), and on the strip layout before the common-centroid
+placement (commit 7fdf368) at four, with figures of 0.734 % to 4.598 % under the fault.
 
-In the area monitor the planted stack (89.59 µm, nine devices of 9.96 µm, for the new sizes)
-falls behind. With the load every run from 30 nA up is held at the ceiling, and at ff and fs
-the 10 nA run is too, so the loaded sweep is a flat line that deviates from nothing. The bench
-holds a loaded line less than half as steep as the unloaded one to the unloaded sweep's line,
-because such a sweep no longer counts the current. That gives the figures of 16045 % and
-18221 % at ff and fs, and the other corners read 538 % to 1919 % on their own lines. Before
-that rule the bench refused a flat sweep as one whose slope is not positive, and in a
-sign-off run of the new placement with the array at the bottom of the block, at three
-corners, the fault went uncaught, because a refusal is no catch. On the strip layout the
-same fault read 96.8 % to 201.8 %.
+In the area monitor the planted stack (89.59 µm, nine devices of 9.96 µm) falls behind. Its
+unloaded 1 µA run is held at the ceiling at every corner, and so are its loaded runs from
+300 nA up (from 100 nA at ff). Below that the loaded runs count 2.7 to 3.6 times I/Qref
+(126 kHz to 180 kHz at 10 nA against 46 kHz), because each event moves only part of Qref. The
+figures read 147 % to 173 % and 629 % at ff. With the one-track-per-net channels the loaded
+sweep was a flat line at the ceiling from 30 nA up, which the bench holds to the unloaded
+sweep's line, and read 538 % to 18221 %; on the strip layout 96.8 % to 201.8 %. Before that
+rule the bench refused a flat sweep as one whose slope is not positive, and in a sign-off run
+of the placement with the array at the bottom of the block, at three corners, the fault went
+uncaught, because a refusal is no catch.
 
 Cost. In .ci/run of commit 44df4ce on two cores the rate bench took 74 s to 91 s of CPU per
 corner in the beam-loss channel, 9.5 minutes over the seven corners, and 48 s to 65 s, 6.8
@@ -731,17 +737,17 @@ operating point and is open at the crossover.
      - Beam-loss channel, least margin
      - Crossover at tt
    * - integrate, no input load
-     - 75.2° (ff_cold)
-     - 75.2° (ff_cold)
-     - 18.5 MHz
+     - 73.7° (ff_cold)
+     - 73.7° (ff_cold)
+     - 17.5 MHz
    * - integrate with the input load
      - 89.8° (ss)
      - 90.8° (ss)
-     - 311 kHz (100 pF), 32 kHz (1 nF)
+     - 308 kHz (100 pF), 31 kHz (1 nF)
    * - reset, input disconnected
-     - 72.7° (ff_cold)
-     - 73.4° (ff_cold)
-     - 18.8 MHz, 18.5 MHz
+     - 71.1° (ff_cold)
+     - 71.8° (ff_cold)
+     - 17.8 MHz, 17.4 MHz
 
 The feedback factor while integrating is about Cf/(Cf + 0.3 pF) = 0.93, so the crossover sits
 just under the OTA's own unity-gain frequency with 2.3 pF. The input load lowers the feedback
@@ -752,9 +758,12 @@ Layout
 ------
 
 The generator draws the block flat in four bands of two rows, each pair of rows about its own
-Metal3 channel, with the summing node's devices in the top two bands and the Cf and Cref units
-in one common-centroid array to the right (doc/layout.rst). The OTA's input pair, sinks, load
-mirror and cascodes stand in common centroid, ABBA over BAAB, with dummies. The block measures
-213.09 µm by 141.14 µm (30,075 µm²) for the beam-loss channel and 223.10 µm by 141.14 µm
-(31,488 µm²) for the area monitor. DRC and LVS are clean for ota, tswitch and integrator in
-both variants. The guard ring and our own router come later and stand in signoff/pending.
+routing channel, with the summing node's devices in the top two bands inside a ptap1 guard
+ring on VSS and the Cf and Cref units in one common-centroid array to the right
+(doc/layout.rst). The OTA's input pair, sinks, load mirror and cascodes stand in common
+centroid, ABBA over BAAB, with dummies. Our own grid router joins every net on Metal1 to
+Metal4, IN first and kept inside the ring below Metal4, then the T-switches' middle nodes and
+TOP, kept a track apart from the other nets. The block measures 207.16 µm by 138.46 µm
+(28,682 µm²) for the beam-loss channel and 217.17 µm by 138.46 µm (30,068 µm²) for the area
+monitor. DRC and LVS are clean for ota, tswitch and integrator in both variants, and the ring
+check passes both.

@@ -201,8 +201,8 @@ thick oxide included, which keeps NW.f1 (0.62 µm from an n-well to a tie in thi
 TGO.c (0.34 µm). The four corner squares are drawn as Activ and pSD without contacts, because
 the contacts of two strips meeting there would stand closer than Cnt.b allows, and one Metal1
 loop over the middle of the strips joins them. A Via1 placed by the router ties the loop to
-VSS on its upper or lower side. Bands that enter or leave the ring stand 4 µm apart instead of
-3 µm, to make room for a side of the ring centred on a track row.
+VSS on its upper or lower side. Bands that enter or leave the ring stand at least 4.6 µm apart
+instead of 3 µm, to make room for a side of the ring centred on a track row.
 
 IN's wiring on Metal1 to Metal3 stays inside the ring. IN leaves it on Metal4 or above, over
 the ring: up to its pin on Metal4 at the top edge of the block, 1.8 µm above the ring's upper
@@ -257,10 +257,17 @@ A* finds. The nets are routed one by one in this order:
 
 1. IN, with a cost of its length and then its via count, so it takes the shortest path and,
    of those, the one with the fewest vias. It is kept inside the ring below Metal4.
-2. VSS and VDD. Each first gets a strap two tracks wide along every channel that it reaches,
+2. The quiet nets that the device list names: the middle node of each T-switch (Xreset_MID,
+   Xdump_MID, Xcal_MID) and the injector's top plate TOP. Their charge reaches IN, so a switching
+   wire beside them would add charge to every event.
+3. VSS and VDD. Each first gets a strap two tracks wide along every channel that it reaches,
    VSS on the channel's second and third tracks and VDD on the third and second from the top,
    joined by wide Metal4 between the channels. Its pins then join the straps with normal wires.
-3. The other nets, from the shortest pin span up, each via costing two track pitches.
+4. The other nets, from the shortest pin span up, each via costing two track pitches.
+
+After IN and each quiet net is routed, any other net that passes on a node beside one of their
+wires pays ten track pitches for it, so the others keep a track away wherever they can and pass
+beside them only where there is no other way.
 
 A net that the router can't route is refused with its name and the place where the search
 stopped. The generator then gives every channel 2, and then 6, spare tracks and tries again.
@@ -273,7 +280,7 @@ Summing node
 
 In both variants IN is routed first with 170.26 µm of wire (Metal1 to Metal4, centre lines) and
 26 vias, the generator's printout in ``make all``. The extraction of the same build (signoff's
-pex, the sum of Magic's wiring capacitors on IN) gives:
+pex in the sign-off run of commit 6015753, the sum of Magic's wiring capacitors on IN) gives:
 
 .. list-table::
    :header-rows: 1
@@ -290,14 +297,14 @@ pex, the sum of Magic's wiring capacitors on IN) gives:
      - 56.9 fF
    * - to VSS (the ring and the straps)
      - 30.9 fF
-     - 36.9 fF
+     - 36.8 fF
      - 31.0 fF
-     - 37.3 fF
+     - 37.2 fF
    * - to the OTA's TAIL, F1 and F2
      - 67.6 fF
-     - 38.2 fF
+     - 36.3 fF
      - 67.6 fF
-     - 38.2 fF
+     - 36.3 fF
    * - to VDD
      - 21.1 fF
      - 22.1 fF
@@ -305,13 +312,51 @@ pex, the sum of Magic's wiring capacitors on IN) gives:
      - 22.1 fF
    * - all
      - 193.8 fF
-     - 166.5 fF
+     - 163.7 fF
      - 193.7 fF
-     - 166.9 fF
+     - 164.1 fF
 
 Before is the one-track-per-net layout (commit ef0da64), after this router. Most of the drop is
 the coupling to F1 and F2, whose Metal3 tracks ran beside IN's along both channels of the
 summing node's bands before. The ring adds 6 fF to VSS.
+
+The quiet nets lost most of their coupling to the switching nets (RST, the INJ controls, the
+T-switches' ENB nodes, HIGH_B, BOTTOM and OUT), in the same extractions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Beam-loss, before
+     - Beam-loss, after
+     - Area monitor, before
+     - Area monitor, after
+   * - Xdump_MID
+     - 19.0 fF
+     - 1.3 fF
+     - 19.1 fF
+     - 1.4 fF
+   * - Xreset_MID
+     - 31.3 fF
+     - 2.7 fF
+     - 31.4 fF
+     - 2.8 fF
+   * - Xcal_MID
+     - 4.8 fF
+     - 0.9 fF
+     - 4.9 fF
+     - 1.0 fF
+   * - TOP, BOTTOM apart
+     - 3.8 fF
+     - 2.9 fF
+     - 3.7 fF
+     - 2.9 fF
+
+TOP's coupling to BOTTOM (15.6 fF and 5.3 fF after, 18.6 fF and 8.7 fF before) is the wiring of
+Cref's own plates and adds to Cref. A first version of the router without the quiet nets
+put INJ_DUMP beside TOP in the area monitor (4.4 fF against 0.2 fF before), which raised the
+charge per event from 214.9 fC to 218.3 fC at tt. With the quiet nets the area monitor moves
+204.3 fC per event against 199.9 fC from Cref·Vref.
 
 Area
 ----

@@ -102,8 +102,8 @@ Figures
 -------
 
 These figures were printed by ``signoff run signoff/frontend.toml -D variant=beam_loss`` on
-the netlist extracted from the GDS (Magic, capacitance only), in .ci/run of commit 12fd5da, on
-the common-centroid placement of doc/layout.rst. The ac bench is on the OTA alone, and the dc bench on the whole integrator with RST
+the netlist extracted from the GDS (Magic, capacitance only), in the sign-off run of commit
+6015753, with the router of doc/layout.rst. The ac bench is on the OTA alone, and the dc bench on the whole integrator with RST
 high, so idd_ua is the block's VDD current and includes the switches' inverters, which draw
 no static current.
 
@@ -122,13 +122,13 @@ no static current.
      - benches/ac.sp
    * - unity-gain frequency (ugf_mhz)
      -
-     - 18.8 MHz (ss_hot)
-     - 25.7 MHz (ff_cold)
+     - 19.3 MHz (ss_hot)
+     - 26.3 MHz (ff_cold)
      - benches/ac.sp
    * - open-loop phase margin (pm_deg)
      -
-     - 68.1° (ff_cold)
-     - 70.0° (ss_hot)
+     - 69.1° (ff_cold)
+     - 71.0° (ss_hot)
      - benches/ac.sp
    * - block supply current, IBIAS apart (idd_ua)
      - ≤ 200 µA
@@ -137,7 +137,7 @@ no static current.
      - benches/dc.sp
    * - offset sigma, 40 samples at tt (offset_mv)
      - ≤ 2 mV
-     - 0.98 mV
+     - 0.89 mV
      -
      - benches/dc.sp
 
@@ -146,18 +146,21 @@ the offset, and drives INN through a 1 F capacitor. Its phase margin is that of 
 loop with 2 pF on OUT and no gate load from INN. A follower with the same load reads a few
 degrees more at schematic level.
 
-On the strip layout before the common-centroid placement (commit 32129b8) the open-loop phase
-margin read 72.0° to 73.9° and the unity-gain frequency 19.9 MHz to 27.1 MHz. The one-finger
-units of the matched pairs, each with its own straps, and the nets that now run through two
-channels doubled the OTA's extracted wiring capacitance (834 fF against 407 fF).
+With the one-track-per-net channels (commit ef0da64) the open-loop phase margin read 68.1° to
+70.0° and the unity-gain frequency 18.8 MHz to 25.7 MHz, and on the strip layout before the
+common-centroid placement (commit 32129b8) 72.0° to 73.9° and 19.9 MHz to 27.1 MHz. The
+one-finger units of the matched pairs, each with its own straps, doubled the OTA's extracted
+wiring capacitance (834 fF against 407 fF), and the router, whose channels are narrower and
+whose wires run over the rows, brought it back to 648 fF.
 
 Offset
 ------
 
 The offset law of the design review gives 0.977 mV for the tool's sizes, with the gm of each
-role from the tt table at its drawn current density. The extracted Monte Carlo reads 0.978 mV
-in the beam-loss run and 0.815 mV in the area-monitor run of commit 12fd5da (0.957 mV and
-0.861 mV on the strip layout before the common-centroid placement). The OTA is the same in both, but
+role from the tt table at its drawn current density. The extracted Monte Carlo reads 0.889 mV
+in the beam-loss run and 1.002 mV in the area-monitor run of commit 6015753 (0.978 mV and
+0.815 mV with the one-track-per-net channels, 0.957 mV and 0.861 mV on the strip layout before
+the common-centroid placement). The OTA is the same in both, but
 the extracted netlists number their devices apart, so the 40 fixed seeds fall on other
 devices. A 40-run sigma has about 11 % standard error of its own. On the extracted netlist
 every finger is a device of its own, so each finger draws its own mismatch. The schematic
@@ -170,4 +173,4 @@ Fault
 
 The cascode_shorted fault patches the sizing so that F2 is merged into OUT in the device list,
 which shorts MN4 in both the netlist and the GDS. In the beam-loss run the extracted gain then
-falls to between 47.8 dB and 48.3 dB, and the ota_gain row fails at every corner.
+falls to between 47.7 dB and 48.2 dB, and the ota_gain row fails at every corner.

@@ -132,7 +132,8 @@ its ground: each cmim unit has 55 mΩ in series with its plate, and with IN at 1
 rounding of the node voltages across those resistors read 1.4 pA at 27 °C and 85 °C alike.
 
 The figures below are from ``signoff run signoff/frontend.toml -D variant=...`` on the
-extracted netlists, in .ci/run of commit 12fd5da. The prediction is the fit's
+extracted netlists, in the sign-off runs of commit 6015753, the same to three digits as in
+.ci/run of commit 12fd5da before the guard ring and the router. The prediction is the fit's
 off current of one inner device at its Ron and length, twice, at the worst of the five
 corners.
 

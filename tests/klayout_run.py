@@ -1,5 +1,6 @@
 """Runs a script under klayout -zz -r from the project's root, as make does."""
 
+import json
 import os
 import shutil
 import subprocess
@@ -14,3 +15,11 @@ def klayout(tmp_path, *arguments):
     environment["KLAYOUT_PATH"] = os.path.join(environment.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
     return subprocess.run(["klayout", "-zz", "-r", *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=300)
+
+
+def draw_all(folder, script, layouts):
+    """Every layout of {name: description} written as folder/NAME.gds by one run of a fixture script."""
+    (folder / "spec.json").write_text(json.dumps({str(folder / f"{name}.gds"): body for name, body in layouts.items()}))
+    written = klayout(folder, script, "-rd", f"spec={folder / 'spec.json'}")
+    assert written.returncode == 0, written.stderr
+    return folder

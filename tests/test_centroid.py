@@ -5,7 +5,7 @@ import shutil
 import pytest
 
 from aalvane.checks.centroid import judge
-from klayout_run import klayout
+from klayout_run import draw_all, klayout
 
 PITCH = 3.68
 
@@ -74,11 +74,7 @@ LAYOUTS = {
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     """Every layout above as a GDS file, written in one klayout run."""
-    folder = tmp_path_factory.mktemp("drawn")
-    (folder / "spec.json").write_text(json.dumps({str(folder / f"{name}.gds"): cells for name, cells in LAYOUTS.items()}))
-    written = klayout(folder, "tests/centroid_fixture.py", "-rd", f"spec={folder / 'spec.json'}")
-    assert written.returncode == 0, written.stderr
-    return folder
+    return draw_all(tmp_path_factory.mktemp("drawn"), "tests/centroid_fixture.py", LAYOUTS)
 
 
 def run_check(tmp_path, drawn, groups, layout, fingers=None):

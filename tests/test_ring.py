@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from klayout_run import klayout
+from klayout_run import draw_all, klayout
 
 ACTIV, PSD, POLY, CONT = (1, 0), (14, 0), (5, 0), (6, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
@@ -94,11 +94,7 @@ LAYOUTS = {
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     """Every layout above as a GDS file, written in one klayout run."""
-    folder = tmp_path_factory.mktemp("drawn")
-    (folder / "spec.json").write_text(json.dumps({str(folder / f"{name}.gds"): body for name, body in LAYOUTS.items()}))
-    written = klayout(folder, "tests/ring_fixture.py", "-rd", f"spec={folder / 'spec.json'}")
-    assert written.returncode == 0, written.stderr
-    return folder
+    return draw_all(tmp_path_factory.mktemp("drawn"), "tests/ring_fixture.py", LAYOUTS)
 
 
 def run_check(tmp_path, path, *settings):

@@ -8,6 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 
+from aalvane.checks.gds import GdsError, read_one_top  # noqa: E402
 from aalvane.devices import DeviceListError, flatten, matched_groups, read_source  # noqa: E402
 from aalvane.layout.rules import CAPACITORS, DEVICE_PROPERTY, PCELLS  # noqa: E402
 
@@ -115,14 +116,11 @@ def read_units(path):
     """
     import klayout.db as db
 
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except (RuntimeError, OSError) as error:
-        raise CentroidError(f"{path} can't be read ({str(error).splitlines()[0]})") from None
+        layout = read_one_top(path)
+    except GdsError as error:
+        raise CentroidError(str(error)) from None
     tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CentroidError(f"{path} has {len(tops)} top cells, not one")
 
     # cells holding a named instance at any depth
     holds = {}

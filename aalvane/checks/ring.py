@@ -6,6 +6,10 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+
+from aalvane.checks.gds import GdsError, read_one_top  # noqa: E402
+
 LAYERS = {
     "Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0), "GatPoly": (5, 0), "Cont": (6, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
@@ -130,15 +134,11 @@ def read(path):
     """The layout of the GDS file with its one top cell flattened."""
     if not os.path.isfile(path):
         raise RingError(f"{path} is missing")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except (RuntimeError, OSError) as error:
-        raise RingError(f"{path} can't be read ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RingError(f"{path} has {len(tops)} top cells, not one")
-    tops[0].flatten(True)
+        layout = read_one_top(path)
+    except GdsError as error:
+        raise RingError(str(error)) from None
+    layout.top_cell().flatten(True)
     return layout
 
 

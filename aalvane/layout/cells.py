@@ -376,6 +376,10 @@ def draw_cell(layout, name, ports, devices, matched=(), quiet=()):
             break
         except router.RouteError as error:
             refusal = error
+
+            # the unmatched arrays are drawn again to the next attempt's height
+            for cell, _move in floor.arrays[len(arrays):]:
+                layout.delete_cell(cell.cell_index())
     else:
         raise DrawError(f"cell {name}: {refusal}")
 

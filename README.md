@@ -126,7 +126,9 @@ sign-off simulates. Each device has these fields:
 
 A cell may also list in `matched` the groups that must share a centroid. The placer draws each
 such group in common centroid with the dummies that the sizing wrote for it, and refuses a group
-whose members can't share one (doc/layout.rst). A cell may also hold instances of cells listed above it, each with its name, its cell and the
+whose members can't share one (doc/layout.rst). It may list in `quiet` the nets whose charge reaches
+the summing node, such as a T-switch's middle node; the router takes them right after IN and keeps
+the other nets a track away from them where it can. A cell may also hold instances of cells listed above it, each with its name, its cell and the
 net of every port. The netlist writer keeps the hierarchy, and the layout generator draws the
 cell flat with the nested names that extraction gives them (Xreset_MID is the net MID of the
 instance reset). A missing or garbled entry is refused with a message that names the device
