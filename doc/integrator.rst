@@ -710,15 +710,17 @@ rule the bench refused a flat sweep as one whose slope is not positive, and in a
 of the placement with the array at the bottom of the block, at three corners, the fault went
 uncaught, because a refusal is no catch.
 
-Cost. In .ci/run of commit 44df4ce on two cores the rate bench took 74 s to 91 s of CPU per
-corner in the beam-loss channel, 9.5 minutes over the seven corners, and 48 s to 65 s, 6.8
-minutes, in the area monitor. The loaded 1 µA run is the costly one, 46 s at tt in the
-beam-loss channel. Under the slow-switch fault the bench took 95 s to 141 s per corner,
-14.0 minutes, in the beam-loss channel and 67 s to 125 s, 9.9 minutes, in the area monitor,
-where the faulted block's runs that ran away were stopped at 0.5 V past UTP. The whole
-.ci/run took 32 min 13 s and 57.9 minutes of CPU there (30 min 39 s and 53.7 minutes on the
-strip layout, commit f5da594). Before the stop the area monitor's faulted tt corner took
-245 s on the strip layout, with the same figures (``signoff sim`` at tt).
+Cost. In .ci/run of commit 6015753 on two cores the rate bench took 55 s to 85 s of CPU per
+corner in the beam-loss channel, 7.8 minutes over the seven corners, and 40 s to 70 s, 5.8
+minutes, in the area monitor. The loaded 1 µA run is the costly one, 30 s at tt in the
+beam-loss channel. Under the slow-switch fault the bench took 87 s to 121 s per corner, 12.2
+minutes, in the beam-loss channel and 60 s to 95 s, 8.9 minutes, in the area monitor, where
+the faulted block's runs that ran away were stopped at 0.5 V past UTP. The whole .ci/run took
+30 min 45 s and 57.4 minutes of CPU there. With the one-track-per-net channels (commit 44df4ce)
+it took 32 min 13 s and 57.9 minutes, with 9.5 and 6.8 minutes for the clean bench and 14.0
+and 9.9 minutes under the fault (30 min 39 s and 53.7 minutes on the strip layout, commit
+f5da594). Before the stop the area monitor's faulted tt corner took 245 s on the strip layout,
+with the same figures (``signoff sim`` at tt).
 
 Stability
 ---------
