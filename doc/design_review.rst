@@ -399,7 +399,11 @@ extracted block). Its six cases:
        agrees with its prediction (0.305 % against 0.276 %), so its listed agreement miss was
        removed, but the converged figure of about 0.39 % would stand 29 % from it. The
        agreement rests on the solver's error, and the law's missing TOP wiring (C5) still
-       stands.
+       stands. Run again on the build of commit 071fd31, with the guard ring and the router,
+       the area monitor reads 0.344 % (merged) and 0.349 % (whole) at the bench's
+       tolerances, 0.365 % and 0.366 % at the tight ones, and 0.363 % with reltol alone at
+       1.5 times the CPU. The tight figure stands 24 % from the prediction, so the agreement
+       at 19.8 % still rests in part on the solver's error.
      - study/rate_accuracy.py; tests/test_netlist.py (sets that differ are kept apart, swapped
        ends merge, garbled devices fail) and tests/test_rate_bench.py (the merged and whole
        netlists give the same 300 nA rate within 0.05 %, mismatch headers refused).

@@ -397,12 +397,41 @@ I/Qref at 1 µA would read 1000.4 kHz and 5002.5 kHz, but the block moves 1019.6
 206.4 fC per event there without the load, 2.0 % and 3.3 % above Cref·Vref. The area monitor's
 share was 8.9 % with the one-track-per-net channels and 13.7 % on the strip layout before the
 common-centroid placement, where Cref's units stood beside the channel. The router's quiet
-nets keep the switching wires off TOP (doc/layout.rst). A fixed-rate study of that earlier extracted block
-(study/fixed_rate.py, tt, 100 nA) put almost all of the excess on the wiring capacitance between
-the TOP and BOTTOM nets, 36.1 fF and 29.6 fF, which the extraction adds to Cref. It was not run
-again on the new array. The tie and dump switches release about −3 fC per event with 1 ns edges. The
-charge per event grows from 100 nA to 1 µA by 0.48 % and 0.46 %, where the law gives 0.45 %,
-so the rate bends below the line at 1 µA as predicted.
+nets keep the switching wires off TOP (doc/layout.rst).
+
+A fixed-rate study (study/fixed_rate.py --split, tt, on the build of commit 071fd31) splits the
+excess at 100 nA, 15.04 fC in the beam-loss channel and 5.46 fC in the area monitor:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share of the excess at 100 nA
+     - Beam-loss
+     - Area monitor
+   * - wiring between TOP and BOTTOM (15.57 fF and 5.31 fF), times Vref
+     - 15.57 fC
+     - 5.31 fC
+   * - measured: the run with that wiring against the run without it
+     - 14.90 fC
+     - 4.76 fC
+   * - Cref times IN's offset below VCM
+     - 0.45 fC
+     - 0.09 fC
+   * - the rest, the switches' charge, with 1 ns edges
+     - −0.31 fC
+     - +0.61 fC
+   * - the same with 10 ns edges
+     - +0.34 fC
+     - +0.93 fC
+
+The extraction adds the TOP–BOTTOM wiring to Cref, and it carries almost all of the excess in
+both variants; the switches release under 1 fC per event either way. The previous run of this
+study, on the strip layout, found 36.1 fF and 29.6 fF of that wiring and about −3 fC from the
+switches. The charge per event grows from 100 nA to 1 µA by 0.49 % (beam-loss) and 0.59 %
+(area monitor). The law's growth is the rise of IN's offset below VCM over Vref, 0.457 % in
+both (0.45 mV to 5.03 mV and 0.44 mV to 5.01 mV measured), so the rate bends below the line at
+1 µA as predicted. The area monitor's further 0.13 % is not in the law; the paragraph after the
+next table names what may carry it.
 
 Predictions against the bench at tt, from the agreement check of the same run
 (build/VARIANT/measured.md, difference relative to the measured value):
@@ -444,10 +473,13 @@ tool has no model of the layout's wiring or of channel charge. The area monitor 
 more than Cref·Vref per event, against 7.5 % with the one-track-per-net channels, whose Qref
 let 2.6 µA ask only 12.1 MHz of the 10 MHz ceiling and kept its stretch figure 27.3 % from the
 prediction. Now 2.6 µA asks 12.7 MHz, and the figure agrees within 4.9 %. Its linearity agrees
-only just, 19.8 % from the prediction. On the strip layout before the common-centroid
-placement it read about 0.39 % at tighter solver tolerances, 29 % from the prediction (see the
-solver's error below): the ramp error acts on all of TOP's capacitance, and 15 fF from OUT to
-TOP added a share that grows with the current, neither of which is in the law.
+only just, 19.8 % from the prediction, and at tighter solver tolerances it reads 0.365 %, 24 %
+from the prediction (the solver's error below), so the agreement at the bench's tolerances
+rests in part on the solver's error. On the strip layout before the common-centroid placement
+it read about 0.39 % at the tighter tolerances, 29 % from the prediction. The law leaves out
+two shares that grow with the current: the ramp error acts on all of TOP's capacitance, the
+wiring included, and OUT couples to TOP (15 fF on the strip layout; 0.93 fF and 0.81 fF now,
+from the extraction of the fixed-rate study above).
 
 The first event at 10 nA with the load is predicted as Cf·(VTH − VCM)/I + τload.
 tests/test_rate_bench.py runs that point on a fresh extraction and holds it within 3 % of
@@ -465,7 +497,7 @@ loaded loop in which IN sits apart at the burst starts, and stood 0.26 % apart.
 
 The solver's own error was measured with study/rate_accuracy.py at tt, on the merged and
 the whole netlist, at ngspice's default tolerances and at reltol = 1e-4 with a fifth of the
-step. It was run on the strip layout before the common-centroid placement and not run again:
+step, on the build of commit 071fd31:
 
 .. list-table::
    :header-rows: 1
@@ -476,24 +508,35 @@ step. It was run on the strip layout before the common-centroid placement and no
      - Tight, merged
      - Tight, whole
    * - Beam-loss, unloaded
-     - 0.322 %
-     - 0.317 %
-     - 0.322 %
-     - 0.323 %
+     - 0.296 %
+     - 0.298 %
+     - 0.299 %
+     - 0.300 %
    * - Area monitor, unloaded
-     - 0.305 %
-     - 0.352 %
-     - 0.394 %
-     - 0.392 %
+     - 0.344 %
+     - 0.349 %
+     - 0.365 %
+     - 0.366 %
+   * - Beam-loss, loaded
+     - 0.048 %
+     - not run
+     - 0.064 %
+     - not run
+   * - Area monitor, loaded
+     - 0.092 %
+     - not run
+     - 0.090 %
+     - not run
 
 At the tight tolerances the two netlists agree within 0.01 % in every rate, so the merge is
 exact and the spread at the default tolerances is the solver's. The area monitor's unloaded
-figure reads up to 0.09 % low at the bench's tolerances. reltol = 1e-4 alone gives 0.388 %
-at 1.5 times the CPU, which the budget with the slow-switch fault does not hold, and the
-error is under a tenth of the 1 % limit, so the bench keeps the default. With reltol = 1e-4
-the area monitor's loaded 1 µA run lands in the four-event regime (4415.42 kHz against
-4430.44 kHz) and its loaded figure reads 0.351 % in place of 0.140 %. The beam-loss loaded
-figure reads 0.107 % and 0.085 %.
+figure reads 0.021 % low at the bench's tolerances (0.09 % low on the strip layout). reltol =
+1e-4 alone gives 0.363 % at 1.5 times the CPU (24.8 s against 16.5 s for the sweep), which the
+budget with the slow-switch fault does not hold, and the error is under a tenth of the 1 %
+limit, so the bench keeps the default. With reltol = 1e-4 alone the area monitor's loaded 1 µA
+run reads 4879.2 kHz against 4893.7 kHz at the default and 4893.0 kHz at the tight
+tolerances, and its loaded figure 0.281 %; the beam-loss loaded figure reads 0.077 %. The
+loaded sweeps were not run on the whole netlist.
 
 Slow recharge switch
 ~~~~~~~~~~~~~~~~~~~~
@@ -541,9 +584,9 @@ definition of the requirements, and the sensitivity runs below give the row agai
 length itself.
 
 study/recharge_switch.py builds the extracted block with MLOW at each length and runs the
-rate bench at tt through ``signoff sim`` (doc/recharge_sensitivity.csv, which it wrote). It was
-run on the strip layout and the sizes before the common-centroid placement, where the area
-monitor's MLOW was 4.1 µm wide and its fault 90.99 µm long, and not run again:
+rate bench at tt through ``signoff sim`` (doc/recharge_sensitivity.csv, which it wrote). The
+figures are of the build of commit 071fd31; at the sized length and at the fault's length they
+equal the sign-off run's at tt below:
 
 .. list-table::
    :header-rows: 1
@@ -559,90 +602,91 @@ monitor's MLOW was 4.1 µm wide and its fault 90.99 µm long, and not run again:
      - 0.5 µm (sized)
      - 9.3 ns
      - 0 / 0
-     - 0.322 %
-     - 0.107 %
+     - 0.296 %
+     - 0.048 %
      - met
    * -
      - 10.71 µm (a quarter period)
      - 250 ns
      - 0 / 0.009 %
-     - 0.324 %
-     - 0.083 %
+     - 0.289 %
+     - 0.052 %
      - met
    * -
      - 20 µm
      - 470 ns
-     - 0 / 0.71 %
-     - 0.319 %
-     - 0.066 %
+     - 0 / 0.70 %
+     - 0.287 %
+     - 0.023 %
      - met
    * -
      - 30 µm
      - 706 ns
      - 0.026 % / 3.7 %
-     - 0.315 %
-     - 0.195 %
+     - 0.273 %
+     - 0.222 %
      - met
    * -
      - 42.46 µm (the fault)
      - 1000 ns
-     - 0.30 % / 9.8 %
-     - 0.284 %
-     - 1.304 %
+     - 0.29 % / 9.7 %
+     - 0.221 %
+     - 1.138 %
      - caught
    * - Area monitor
      - 0.45 µm (sized)
-     - 0.78 ns
+     - 0.79 ns
      - 0 / 0
-     - 0.305 %
-     - 0.140 %
+     - 0.344 %
+     - 0.092 %
      - met
    * -
      - 3 µm
-     - 6.4 ns
+     - 6.5 ns
      - 0 / 0
-     - 0.338 %
-     - 0.093 %
+     - 0.352 %
+     - 0.267 %
      - met
    * -
      - 6 µm
      - 13 ns
      - 0 / 0
-     - 0.359 %
-     - 0.265 %
+     - 0.356 %
+     - 0.287 %
      - met
    * -
      - 12 µm
-     - 26 ns
-     - 0 / 0.009 %
-     - 0.272 %
-     - 0.066 %
+     - 27 ns
+     - 0 / 0.010 %
+     - 0.318 %
+     - 0.094 %
      - met
    * -
-     - 22.80 µm (a quarter period)
+     - 22.45 µm (a quarter period)
      - 50 ns
      - 0 / 0.74 %
-     - 0.327 %
-     - 3.894 %
+     - 0.301 %
+     - 4.027 %
      - caught
    * -
-     - 90.99 µm (the fault)
+     - 89.59 µm (the fault)
      - 200 ns
      - 0.89 % / 29 %
-     - 114.6 %
-     - 181 %
+     - 77.0 %
+     - 157.1 %
      - caught
 
 At tt the row starts to catch a slow recharge switch between 30 µm and 42.46 µm in the
-beam-loss channel and between 12 µm and 22.80 µm in the area monitor, in both through the
+beam-loss channel and between 12 µm and 22.45 µm in the area monitor, in both through the
 loaded sweep, where the events come at the ceiling spacing. At the fault's length the
-beam-loss unloaded sweep reads straighter (0.284 % against 0.322 %), as the review of the
+beam-loss unloaded sweep reads straighter (0.221 % against 0.296 %), as the review of the
 bench foresaw (finding C3), because the recharge shortfall at 1 µA cancels part of the growth
 of the charge from the ramp error. Below the fault's length the figures scatter by about as
 much as the solver's own error and the loaded loop's burst regimes move them (the area
-monitor's unloaded figure lies between 0.27 % and 0.36 %), so no trend can be read there. At
+monitor's unloaded figure lies between 0.30 % and 0.36 %), so no trend can be read there. At
 its own length the area monitor's injector falls behind altogether: its unloaded 1 µA run
-and its loaded 300 nA run are held at the ceiling, and OUT runs to the rail.
+and its loaded runs from 300 nA up count at the ceiling, 9959 kHz, and every loaded run below
+2.6 µA counts in bursts (15 to 27 in the bench's bursting figures).
 
 In the sign-off run of commit 6015753 the fault entry fails spec:linearity in both
 variants. Its linearity per corner, without the fault and with it, in per cent (the row takes

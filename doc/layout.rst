@@ -275,6 +275,18 @@ If the third attempt is refused too it stops with the router's message and write
 channel starts with its two pin tracks, two tracks for each supply's strap and one track for
 every two other nets that reach it, which the integrator's channels need without a spare.
 
+The spare tracks are taken only on a refusal, which the two variants never meet, so their
+layouts were drawn once more with 2 and once with 6 spare tracks from the first attempt, each
+by a copy of the sources with SPARE_TRACKS changed (not a switch of the product). On the
+sources of commit 071fd31 the layouts with 6 spare tracks failed M4.d in both variants: a
+route came up to an array terminal through a via alone, and the terminal's Metal4 stub, which
+ended at its node, held 0.061 µm² against the 0.144 µm² asked. Each stub now runs from its pad
+past its node to the track above, which is held for its net, 0.2 by at least 0.89 µm
+(0.178 µm²). With that change the layouts with 2 and with 6 spare tracks pass signoff's DRC
+and LVS (``signoff run --only drc,lvs``) and the ring check in both variants. In the
+variants' own layouts the change adds 0.24 µm² (beam-loss) and 0.16 µm² (area monitor) of
+Metal4 on two stubs each, and nothing else.
+
 Summing node
 ------------
 

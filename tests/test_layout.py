@@ -173,3 +173,21 @@ def test_a_refused_first_attempt_is_routed_again_with_spare_tracks_inside_the_ri
 
     ring = klayout(tmp_path, "aalvane/checks/ring.py", "-rd", f"gds={tmp_path / 'again' / 'integrator.gds'}", "-rd", "net=IN")
     assert ring.returncode == 0, ring.stdout + ring.stderr
+
+
+def test_a_terminal_stub_holds_the_least_metal4_area_on_its_own(tmp_path):
+    # pads on, just above and just below the track row at 1.8 um, and just past half a pitch, where the
+    # next row up is the nearest
+    offsets = ("0", "0.29", "-0.29", "0.31")
+    run = klayout(tmp_path, "tests/stub_probe.py", "-rd", f"offsets={','.join(offsets)}", "-rd", f"out={tmp_path / 'stub.json'}")
+    assert run.returncode == 0, run.stdout + run.stderr
+    stubs = json.loads((tmp_path / "stub.json").read_text())
+
+    # by hand: 0.2 um wide from 0.145 um below the node to 0.145 um past the track above, 0.2 x 0.89 um
+    assert stubs["0"] == pytest.approx([-0.145, 0.745, 0.2, 0.178], rel=1e-9, abs=1e-9)
+    assert stubs["0.29"] == pytest.approx([-0.145, 0.745, 0.2, 0.178], rel=1e-9, abs=1e-9)
+    assert stubs["-0.29"] == pytest.approx([-0.435, 0.745, 0.2, 0.236], rel=1e-9, abs=1e-9)
+    assert stubs["0.31"] == pytest.approx([0.31 - 0.145, 1.345, 0.2, 0.2 * (1.345 - 0.165)], rel=1e-9, abs=1e-9)
+
+    # the kit's least Metal4 area (Mn.d) is 0.144 um2
+    assert all(area >= 0.144 for _, _, _, area in stubs.values())

@@ -539,11 +539,8 @@ def draw(layout, name, ports, floor, grid, routes, ring_pin):
         wires.draw_route(grid, shapes, route)
 
     # array links from their terminals
-    half = rule("reach_metal4")
     for terminal in floor.terminals:
-        node_y = wires.point(grid, (3, 0, wires.nearest_row(grid, terminal.y))).y
-        shapes("metal4").insert(db.Box(terminal.x - rule("wire_metal4") // 2, min(node_y, terminal.y) - half,
-                                       terminal.x + rule("wire_metal4") // 2, max(node_y, terminal.y) + half))
+        shapes("metal4").insert(stub(grid, terminal))
         link(shapes, terminal.x, terminal.pad.x, terminal.pad.y, terminal.plate, terminal.join)
 
     # the ring's tie
@@ -578,6 +575,16 @@ def draw(layout, name, ports, floor, grid, routes, ring_pin):
     extent = top.bbox()
     top.transform(db.Trans(-extent.left, -extent.bottom))
     return top
+
+
+def stub(grid, terminal):
+    """A terminal's Metal4 from its pad past its node to the track above, which routing_problem holds for its
+    net. A route may land on the stub through a via alone, and the pad lies within half a track pitch of the
+    node, so the stub needs that track to hold the area of Mn.d on its own."""
+    half, width = rule("reach_metal4"), rule("wire_metal4")
+    above = wires.point(grid, (3, 0, wires.nearest_row(grid, terminal.y) + 1)).y
+    return db.Box(terminal.x - width // 2, min(above - grid.pitch[1], terminal.y) - half,
+                  terminal.x + width // 2, above + half)
 
 
 def link(shapes, riser, x, y, plate, join):
