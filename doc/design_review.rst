@@ -676,4 +676,5 @@ After the review the area monitor's linearity at tt came out 22.7 % from its pre
 sign-off run of the router's first version, against 20 % allowed. With the quiet nets it reads
 0.344 % against the predicted 0.276 %, 19.8 % apart, which agrees by a thin margin. The
 solver's own error at the bench's tolerances moved the same figure by more than that before
-(finding D3), and the law still lacks the TOP wiring (C5).
+(finding D3), and the law still lacks the TOP wiring (C5). In the run of commit ea2aec4, whose
+terminal stubs add 0.02 fF to TOP, it reads 0.338 %, 18.2 % apart.

@@ -195,8 +195,9 @@ Figures
 
 The table holds the tool's prediction and the figure that `signoff run` measured on the
 netlist extracted from the GDS, over the seven corners. The measured figures come from
-``signoff run signoff/frontend.toml -D variant=...`` in the sign-off runs of commit 6015753 on
-2026-12-20, with the guard ring and the router of doc/layout.rst. The offset sigma is
+``signoff run signoff/frontend.toml -D variant=...`` in the sign-off runs of commit ea2aec4 on
+2026-12-21, with the guard ring and the router of doc/layout.rst; the runs of commit 6015753
+gave the same figures for this table. The offset sigma is
 from 40 fixed-seed samples at tt, whose own standard error is about 11 %, so the two variants
 read different sigmas of the same OTA.
 
@@ -261,7 +262,7 @@ Summing-node leakage
 
 benches/leak.sp forces IN to VCM, holds every T-switch off with its tie closed, and steps OUT
 over the swing (doc/tswitch.rst gives the deck and the figures per corner). In the same
-``signoff run`` of each variant of commit 6015753:
+``signoff run`` of each variant of commit ea2aec4 (and of commit 6015753, whose figures are the same):
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +374,7 @@ The bench prints the rate and deviation at every current, and these figures:
    * - rate.least_spacing_ns
      - the least time between two event starts over every run
 
-The figures below come from the sign-off runs of commit 6015753 on 2026-12-20, on the netlists
+The figures below come from the sign-off runs of commit ea2aec4 on 2026-12-21, on the netlists
 that signoff extracted. ``make rate-figures`` collected them into
 doc/rate_figures.csv and wrote the tables that follow (doc/rate_figures.rst), and
 ``make plot`` drew doc/rate_error.png from the same file. Each variant's rates are given at
@@ -385,16 +386,21 @@ tt and at the corner of its greatest linearity figure.
 
    Deviation of the count rate from each sweep's relative-weighted line, every corner.
 
-The linearity row holds at every corner in both variants, at 0.332 % at worst in the
-beam-loss channel (ss_hot) and 0.344 % in the area monitor (tt). With the one-track-per-net
-channels (commit ef0da64) they read 0.320 % and 0.360 %, and before the common-centroid
-placement (commit 32129b8) 0.350 % and 0.403 %. The stretch row to 2.6 µA is not met. Both
-requests ask more than their ceiling there, the timing holds the rate at the ceiling, and the
-line bends by the shortfall (10.59 % to 20.37 % and 10.36 % to 20.05 % over the corners). That
-is a property of the requests, and it stands in signoff/pending.
+The linearity row holds at every corner in both variants, at 0.329 % at worst in the
+beam-loss channel (ss_hot) and 0.417 % in the area monitor (fs). The runs of commits 6015753
+and 071fd31 read 0.332 % (ss_hot) and 0.344 % (tt) on a layout that differs only by two
+Metal4 stubs, which add 0.04 fF and 0.02 fF to TOP (doc/layout.rst). The area monitor's fs
+figure moved from 0.340 % to 0.417 % and its loaded figure at tt from 0.092 % to 0.257 %,
+which is how far the loaded loop's burst regimes and the solver's error scatter the figures
+for a change of the wiring that small. With the one-track-per-net channels (commit ef0da64)
+they read 0.320 % and 0.360 %, and before the common-centroid placement (commit 32129b8)
+0.350 % and 0.403 %. The stretch row to 2.6 µA is not met. Both requests ask more than their
+ceiling there, the timing holds the rate at the ceiling, and the line bends by the shortfall
+(10.59 % to 20.37 % and 10.38 % to 20.03 % over the corners). That is a property of the
+requests, and it stands in signoff/pending.
 
 I/Qref at 1 µA would read 1000.4 kHz and 5002.5 kHz, but the block moves 1019.6 fC and
-206.4 fC per event there without the load, 2.0 % and 3.3 % above Cref·Vref. The area monitor's
+206.5 fC per event there without the load, 2.0 % and 3.3 % above Cref·Vref. The area monitor's
 share was 8.9 % with the one-track-per-net channels and 13.7 % on the strip layout before the
 common-centroid placement, where Cref's units stood beside the channel. The router's quiet
 nets keep the switching wires off TOP (doc/layout.rst).
@@ -445,20 +451,20 @@ Predictions against the bench at tt, from the agreement check of the same run
      - Area monitor
    * - rate.linearity_pct
      - 0.276 %
-     - 0.296 % (6.7 %)
-     - 0.344 % (19.8 %)
+     - 0.295 % (6.4 %)
+     - 0.338 % (18.2 %)
    * - rate.linearity_2u6_pct
      - 16.15 %
-     - 15.67 % (3.1 %)
-     - 15.39 % (4.9 %)
+     - 15.67 % (3.0 %)
+     - 15.36 % (5.2 %)
    * - rate.qref_fc
      - 999.6 fC and 199.9 fC
      - 1012.3 fC (1.3 %)
-     - 204.3 fC (2.1 %)
+     - 204.4 fC (2.2 %)
    * - rate.qref_noload_fc
      - 1004.6 fC and 200.9 fC
      - 1019.6 fC (1.4 %)
-     - 206.4 fC (2.7 %)
+     - 206.5 fC (2.7 %)
    * - rate.first_event_us
      - 120.5 µs and 36.0 µs
      - 121.4 µs (0.8 %)
@@ -472,10 +478,11 @@ The predictions of Qref count neither the TOP wiring nor the switches' charge, b
 tool has no model of the layout's wiring or of channel charge. The area monitor moves 2.2 %
 more than Cref·Vref per event, against 7.5 % with the one-track-per-net channels, whose Qref
 let 2.6 µA ask only 12.1 MHz of the 10 MHz ceiling and kept its stretch figure 27.3 % from the
-prediction. Now 2.6 µA asks 12.7 MHz, and the figure agrees within 4.9 %. Its linearity agrees
-only just, 19.8 % from the prediction, and at tighter solver tolerances it reads 0.365 %, 24 %
-from the prediction (the solver's error below), so the agreement at the bench's tolerances
-rests in part on the solver's error. On the strip layout before the common-centroid placement
+prediction. Now 2.6 µA asks 12.7 MHz, and the figure agrees within 5.2 %. Its linearity agrees
+only just, 18.2 % from the prediction in this run and 19.8 % in the run of commit 071fd31, and
+at tighter solver tolerances it reads 0.365 % on the build of 071fd31, 24 % from the
+prediction (the solver's error below), so the agreement at the bench's tolerances rests in
+part on the solver's error. On the strip layout before the common-centroid placement
 it read about 0.39 % at the tighter tolerances, 29 % from the prediction. The law leaves out
 two shares that grow with the current: the ramp error acts on all of TOP's capacitance, the
 wiring included, and OUT couples to TOP (15 fF on the strip layout; 0.93 fF and 0.81 fF now,
@@ -586,7 +593,7 @@ length itself.
 study/recharge_switch.py builds the extracted block with MLOW at each length and runs the
 rate bench at tt through ``signoff sim`` (doc/recharge_sensitivity.csv, which it wrote). The
 figures are of the build of commit 071fd31; at the sized length and at the fault's length they
-equal the sign-off run's at tt below:
+equal those of that commit's sign-off run at tt:
 
 .. list-table::
    :header-rows: 1
@@ -688,7 +695,7 @@ its own length the area monitor's injector falls behind altogether: its unloaded
 and its loaded runs from 300 nA up count at the ceiling, 9959 kHz, and every loaded run below
 2.6 µA counts in bursts (15 to 27 in the bench's bursting figures).
 
-In the sign-off run of commit 6015753 the fault entry fails spec:linearity in both
+In the sign-off run of commit ea2aec4 the fault entry fails spec:linearity in both
 variants. Its linearity per corner, without the fault and with it, in per cent (the row takes
 the worse sweep, against 1 %):
 
@@ -701,66 +708,71 @@ the worse sweep, against 1 %):
      - Area monitor, clean
      - Area monitor, slow MLOW
    * - tt
-     - 0.296 / 0.048
-     - 0.221 / 1.138
-     - 0.344 / 0.092
-     - 77.0 / 157.1
+     - 0.295 / 0.048
+     - 0.231 / 1.338
+     - 0.338 / 0.257
+     - 76.8 / 156.9
    * - ss
-     - 0.285 / 0.132
-     - 0.205 / 1.996
-     - 0.302 / 0.087
-     - 94.5 / 173.0
+     - 0.286 / 0.137
+     - 0.206 / 2.151
+     - 0.352 / 0.104
+     - 94.6 / 173.1
    * - ff
-     - 0.303 / 0.116
-     - 0.261 / 0.615
-     - 0.335 / 0.093
-     - 60.2 / 629.1
+     - 0.305 / 0.129
+     - 0.265 / 0.577
+     - 0.343 / 0.096
+     - 60.0 / 628.4
    * - sf
      - 0.292 / 0.067
-     - 0.219 / 1.693
-     - 0.285 / 0.226
-     - 76.9 / 157.9
+     - 0.211 / 1.671
+     - 0.332 / 0.060
+     - 76.7 / 158.0
    * - fs
-     - 0.303 / 0.062
-     - 0.265 / 0.898
-     - 0.340 / 0.259
+     - 0.300 / 0.056
+     - 0.264 / 0.952
+     - 0.417 / 0.100
      - 77.0 / 156.3
    * - ss_hot
-     - 0.332 / 0.113
-     - 0.070 / 4.500
-     - 0.335 / 0.250
-     - 93.2 / 149.6
+     - 0.329 / 0.097
+     - 0.069 / 4.557
+     - 0.348 / 0.298
+     - 93.4 / 157.0
    * - ff_cold
-     - 0.271 / 0.046
-     - 0.252 / 0.089
-     - 0.307 / 0.199
-     - 60.2 / 147.0
+     - 0.272 / 0.021
+     - 0.248 / 0.132
+     - 0.342 / 0.238
+     - 60.2 / 147.2
 
 The beam-loss channel is caught at four of its seven corners, all through the loaded sweep,
 and missed at ff, fs and ff_cold, where the faster switch recharges within the burst spacing.
 The entry needs only one corner, so it holds, but the margin is thin, as the review of the
-bench foresaw (finding C3). With the one-track-per-net channels (commit 12fd5da) it was caught
+bench foresaw (finding C3). Under the fault it reads 1.338 % to 4.557 % where it is caught and 0.132 % to
+0.952 % where it is missed. In the run of commit 6015753 it was caught at the same four
+corners (1.138 % to 4.500 %). With the one-track-per-net channels (commit 12fd5da) it was caught
 at five corners (1.179 % to 4.537 %), and on the strip layout before the common-centroid
 placement (commit 7fdf368) at four, with figures of 0.734 % to 4.598 % under the fault.
 
 In the area monitor the planted stack (89.59 µm, nine devices of 9.96 µm) falls behind. Its
 unloaded 1 µA run is held at the ceiling at every corner, and so are its loaded runs from
-300 nA up (from 100 nA at ff). Below that the loaded runs count 2.7 to 3.6 times I/Qref
-(126 kHz to 180 kHz at 10 nA against 46 kHz), because each event moves only part of Qref. The
-figures read 147 % to 173 % and 629 % at ff. With the one-track-per-net channels the loaded
+300 nA up (from 100 nA at ff). Below that the loaded runs count 2.6 to 3.7 times the clean
+block's rate (126 kHz to 181 kHz at 10 nA against 48.6 kHz), because each event moves only part
+of Qref. The figures read 147 % to 173 % and 628 % at ff. With the one-track-per-net channels the loaded
 sweep was a flat line at the ceiling from 30 nA up, which the bench holds to the unloaded
 sweep's line, and read 538 % to 18221 %; on the strip layout 96.8 % to 201.8 %. Before that
 rule the bench refused a flat sweep as one whose slope is not positive, and in a sign-off run
 of the placement with the array at the bottom of the block, at three corners, the fault went
 uncaught, because a refusal is no catch.
 
-Cost. In .ci/run of commit 6015753 on two cores the rate bench took 55 s to 85 s of CPU per
-corner in the beam-loss channel, 7.8 minutes over the seven corners, and 40 s to 70 s, 5.8
-minutes, in the area monitor. The loaded 1 µA run is the costly one, 30 s at tt in the
-beam-loss channel. Under the slow-switch fault the bench took 87 s to 121 s per corner, 12.2
-minutes, in the beam-loss channel and 60 s to 95 s, 8.9 minutes, in the area monitor, where
+Cost. In .ci/run of commit ea2aec4 on two cores the rate bench took 69 s to 101 s of CPU per
+corner in the beam-loss channel, 9.8 minutes over the seven corners, and 52 s to 86 s, 7.3
+minutes, in the area monitor. The loaded 1 µA run is the costly one, 39 s at tt in the
+beam-loss channel. Under the slow-switch fault the bench took 109 s to 128 s per corner, 13.6
+minutes, in the beam-loss channel and 78 s to 95 s, 10.2 minutes, in the area monitor, where
 the faulted block's runs that ran away were stopped at 0.5 V past UTP. The whole .ci/run took
-30 min 45 s and 57.4 minutes of CPU there. With the one-track-per-net channels (commit 44df4ce)
+35 min 48 s and 66.5 minutes of CPU there. In .ci/run of commit 6015753, whose layout lacks
+only the two longer stubs, it took 30 min 45 s and 57.4 minutes, with 7.8 and 5.8 minutes for
+the clean bench and 12.2 and 8.9 under the fault. Whether the host's speed or the runs' own
+step counts make the difference was not measured. With the one-track-per-net channels (commit 44df4ce)
 it took 32 min 13 s and 57.9 minutes, with 9.5 and 6.8 minutes for the clean bench and 14.0
 and 9.9 minutes under the fault (30 min 39 s and 53.7 minutes on the strip layout, commit
 f5da594). Before the stop the area monitor's faulted tt corner took 245 s on the strip layout,

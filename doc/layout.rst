@@ -292,7 +292,10 @@ Summing node
 
 In both variants IN is routed first with 170.26 µm of wire (Metal1 to Metal4, centre lines) and
 26 vias, the generator's printout in ``make all``. The extraction of the same build (signoff's
-pex in the sign-off run of commit 6015753, the sum of Magic's wiring capacitors on IN) gives:
+pex in the sign-off run of commit 6015753, the sum of Magic's wiring capacitors on IN) gives
+the figures below. The run of commit ea2aec4, with the longer terminal stubs of the router
+section, gives the same on IN (within 0.01 fF) and on the middle nodes, and 0.04 fF
+(beam-loss) and 0.02 fF (area monitor) more on TOP, most of it to BOTTOM and VSS.
 
 .. list-table::
    :header-rows: 1
@@ -368,7 +371,7 @@ TOP's coupling to BOTTOM (15.6 fF and 5.3 fF after, 18.6 fF and 8.7 fF before) i
 Cref's own plates and adds to Cref. A first version of the router without the quiet nets
 put INJ_DUMP beside TOP in the area monitor (4.4 fF against 0.2 fF before), which raised the
 charge per event from 214.9 fC to 218.3 fC at tt. With the quiet nets the area monitor moves
-204.3 fC per event against 199.9 fC from Cref·Vref.
+204.3 fC per event against 199.9 fC from Cref·Vref (204.4 fC in the run of commit ea2aec4).
 
 Area
 ----
