@@ -24,7 +24,7 @@ def logical_lines(text):
 def capacitance_between(text, first, second):
     """(cap_cmim units at cap_typ, wiring capacitors, number of units) between two nets of a flat netlist."""
     pair = {first.lower(), second.lower()}
-    mim = wiring = 0.0
+    mim = 0.0
     units = 0
     for line in logical_lines(text):
         words = line.split()
@@ -36,9 +36,7 @@ def capacitance_between(text, first, second):
                 raise DeviceListError(f"'{line}': a cap_cmim without w and l")
             mim += cmim_capacitance(si_value(size["w"], line, DeviceListError), si_value(size["l"], line, DeviceListError))
             units += 1
-        elif words[0][0] in "cC":
-            wiring += si_value(words[3], line, DeviceListError)
-    return mim, wiring, units
+    return mim, wiring_of(text, first).get(second.lower(), 0.0), units
 
 
 def wiring_of(text, net):

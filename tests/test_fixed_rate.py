@@ -15,7 +15,8 @@ VARIANT = "beam_loss"
 
 def test_growth_from_100_na_to_1_ua_against_the_extracted_block(tmp_path):
     """The model and the transient both take the charge per event from 100 nA to 1 µA up,
-    by 0.45 % and 0.53 %, so a swapped sense of the ramp error fails on the sign.
+    by 0.45 % and 0.49 % (study/fixed_rate.py on the build of commit 071fd31), so a swapped sense
+    of the ramp error fails on the sign.
     Two ngspice runs at tt: about 28 s of CPU in all with the extraction and two sizings."""
     gds = os.path.join(ROOT, "build", VARIANT, "gds", "integrator.gds")
     if not os.path.exists(gds):

@@ -156,12 +156,8 @@ def check(source, folder):
         groups = matched_groups(data, cell)
         if not groups:
             continue
-        path = os.path.join(folder, f"{cell}.gds")
-        if not os.path.isfile(path):
-            problems.append(f"cell {cell}: {path} is missing")
-            continue
         try:
-            units, bare = read_units(path)
+            units, bare = read_units(os.path.join(folder, f"{cell}.gds"))
         except CentroidError as error:
             problems.append(f"cell {cell}: {error}")
             continue

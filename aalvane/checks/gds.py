@@ -1,5 +1,7 @@
 """A built GDS read for the checks, refused unless it has exactly one top cell."""
 
+import os
+
 
 class GdsError(ValueError):
     pass
@@ -9,6 +11,8 @@ def read_one_top(path):
     """The layout of the GDS file. klayout is imported here, so the checks' arithmetic can be tested without it."""
     import klayout.db as db
 
+    if not os.path.isfile(path):
+        raise GdsError(f"{path} is missing")
     layout = db.Layout()
     try:
         layout.read(path)

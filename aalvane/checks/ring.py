@@ -132,8 +132,6 @@ def judge_layer(net, layer, noun, shapes, hole, dbu):
 
 def read(path):
     """The layout of the GDS file with its one top cell flattened."""
-    if not os.path.isfile(path):
-        raise RingError(f"{path} is missing")
     try:
         layout = read_one_top(path)
     except GdsError as error:

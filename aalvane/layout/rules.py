@@ -119,7 +119,6 @@ RULES = {
 
     # links from the arrays to the channel
     "topvia": 0.42,
-    "riser": 0.30,
     "riser_pitch": 1.20,
     "array_clearance": 3.00,
     "riser_to_plate": 3.00,  # also keeps Via4 more than the 0.81 of MIM.i off a MIM
