@@ -61,11 +61,13 @@ MERGED_KINDS = ("sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim")
 JUNCTIONS = {"ad", "as", "pd", "ps"}
 
 
-def merge_parallel(text):
+def merge_parallel(text, drop_idle=False):
     """The netlist with every set of identical devices in parallel written once, their multipliers added.
 
     The extractor writes each finger and each capacitor unit as a device of its own. A MOSFET may have
-    its drain and source swapped within a set when its areas and perimeters swap with them.
+    its drain and source swapped within a set when its areas and perimeters swap with them. With
+    drop_idle, a device whose terminals all lie on one net (a dummy) is left out: no voltage lies
+    across any of its junctions, gate or plates, so it carries no current and stores no charge.
     """
     lines, sets = [], {}
     cell = None
@@ -103,6 +105,8 @@ def merge_parallel(text):
             ends = frozenset([(drain.lower(), sizes.get("ad"), sizes.get("pd")),
                               (source.lower(), sizes.get("as"), sizes.get("ps"))])
             ends = (nets[1].lower(), nets[3].lower(), ends)
+        if drop_idle and len({net.lower() for net in nets}) == 1:
+            continue
         shape = tuple(sorted((name, value.lower()) for name, value in sizes.items() if name not in JUNCTIONS))
         key = (cell, kind, ends, shape)
         if key in sets:

@@ -95,24 +95,39 @@ def plan(values, current, loaded, stretch=None, longer=1, finer=1):
     return tstep, tswitch + HOLD_SPACINGS[bool(loaded)] * values["spacing"], tswitch
 
 
-def deck(template, header, cells, current, loaded, tstep, tstop, tswitch, stretch, runaway_level):
+def deck(template, header, cells, current, loaded, tstep, tstop, tswitch, stretch, runaway_level, runs=None):
+    """The filled template with its models and cells, run at current; `runs` names further runs of the same
+    deck, (current, stretch, tstep, tstop, tswitch) each, that the control block makes after the first."""
     title, _, body = template.partition("\n")
     if not body.strip():
         raise BenchError("the rate template has no circuit")
     after = stretch if stretch is not None else current
+    here = "" if runs is None else f"{tag(current)}/"
     lines = [
         title, f'.include "{header}"', f'.include "{cells}"',
         f".param iin={current:.6g} istep={after:.6g} tswitch={tswitch:.9g} trst={RESET_FALL:g} tjoin={JOIN:g} loaded={int(loaded)}",
         body.rstrip(), "",
         ".control",
+        "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
+        *run_lines(here, tstep, tstop, tswitch, runaway_level),
+    ]
+    # Each further run takes its parameters by alterparam, and reset builds the circuit again from the
+    # deck with them, so the run is the one that a deck of its own would give.
+    for current, stretch, tstep, tstop, tswitch in runs or ():
+        after = stretch if stretch is not None else current
+        lines += ["destroy all", f"alterparam iin={current:.6g}", f"alterparam istep={after:.6g}",
+                  f"alterparam tswitch={tswitch:.9g}", "reset", "delete all",
+                  *run_lines(f"{tag(current)}/", tstep, tstop, tswitch, runaway_level)]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def run_lines(here, tstep, tstop, tswitch, runaway_level):
+    return [
         f"stop when v(out) > {runaway_level:.6g} when time < {tswitch:.9g}",
         f"tran {tstep:.6g} {tstop:.9g}",
-        "eprint start > events.txt",
-        "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
-        "wrdata wave.txt v(in) v(out)",
-        ".endc", ".end", "",
+        f"eprint start > {here}events.txt",
+        f"wrdata {here}wave.txt v(in) v(out)",
     ]
-    return "\n".join(lines)
 
 
 def check_log(text, where):
@@ -121,13 +136,15 @@ def check_log(text, where):
             raise BenchError(f"ngspice failed, {where} line {number}: {line.strip()}")
 
 
-def simulate(name, text, folder):
-    """Runs one deck in its own folder and returns (events, waveform, CPU seconds)."""
+def run_deck(name, text, folder, runs=()):
+    """Runs one deck in batch mode in its own folder, with a folder inside it for each of its further
+    runs, and returns the folder and the CPU seconds."""
     place = os.path.join(folder, name)
-    os.makedirs(place, exist_ok=True)
-    for old in ("events.txt", "wave.txt", "run.log"):
-        if os.path.exists(os.path.join(place, old)):
-            os.remove(os.path.join(place, old))
+    for inside in ("", *runs):
+        os.makedirs(os.path.join(place, inside), exist_ok=True)
+        for old in ("events.txt", "wave.txt", "run.log"):
+            if os.path.exists(os.path.join(place, inside, old)):
+                os.remove(os.path.join(place, inside, old))
     with open(os.path.join(place, "deck.sp"), "w") as out:
         out.write(text)
 
@@ -149,6 +166,12 @@ def simulate(name, text, folder):
     check_log(done.stdout, log)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode}, see {log}")
+    return place, cpu
+
+
+def simulate(name, text, folder):
+    """Runs one deck in its own folder and returns (events, waveform, CPU seconds)."""
+    place, cpu = run_deck(name, text, folder)
     return os.path.join(place, "events.txt"), os.path.join(place, "wave.txt"), cpu
 
 
@@ -156,43 +179,77 @@ def tag(current):
     return f"{round(current * 1e9)}na"
 
 
-def point(template, values, header, cells, folder, current, loaded, stretch=None, finer=1):
-    """One transient: the rate at current, the train, the rate after the switch to stretch and whether it held,
-    CPU seconds and the retries. A run too short for its window is run again longer, up to RETRIES times.
-    """
+def judge(values, name, events, wave, current, loaded, stretch, tstop, tswitch):
+    """The rate at current, the train, and the rate after the switch to stretch with whether it held, of one
+    run; rate.TooShort where the run is too short for its window."""
     timing = dict(spacing=values["spacing"], level=values["utp"], delay=values["td"])
     load = dict(tau_load=values["tau_load"], cf=values["cf"], cload=values["input_load"] + values["cin"])
+    starts = rate.read_events(events, "start")
+    time, v_in, v_out = rate.read_wave(wave)
+    whole = rate.Train(starts, time, v_in, v_out, name=name, **timing)
+
+    # the current's own window ends where the continuation begins
+    own = rate.Train(starts[starts < tswitch], time, v_in, v_out, name=name, **timing)
+    # stopped short of the stop time that the deck prints, so before the switch
+    if time[-1] < float(f"{tstop:.9g}") * (1 - 1e-7):
+        value = rate.held_from(own, 0, rate.INTERVALS)
+        if value is None:
+            raise BenchError(f"{name}: OUT ran {RUNAWAY:g} V past UTP at {time[-1]:.6g} s, "
+                             f"but the train is not held at the ceiling")
+        return value, whole, (value, True) if stretch is not None else None
+    value = rate.loaded_rate(own, current, **load) if loaded else rate.unloaded_rate(own)
+    after = None
+    if stretch is not None:
+        after = rate.segment_rate(whole, tswitch, current=stretch, loaded=loaded, **load)
+    return value, whole, after
+
+
+def point(template, values, header, cells, folder, current, loaded, stretch=None, finer=1, first=0):
+    """One transient: the rate at current, the train, the rate after the switch to stretch and whether it held,
+    CPU seconds and the retries. A run too short for its window is run again longer, up to RETRIES times;
+    `first` is the attempt to start from.
+    """
     name = f"{'load' if loaded else 'noload'}_{tag(current)}"
     cpu = 0.0
-    for attempt in range(RETRIES + 1):
+    for attempt in range(first, RETRIES + 1):
         tstep, tstop, tswitch = plan(values, current, loaded, stretch, LONGER ** attempt, finer)
         text = deck(template, header, cells, current, loaded, tstep, tstop, tswitch, stretch, values["utp"] + RUNAWAY)
-        events, wave, seconds = simulate(name, text, folder)
+        events, wave, seconds = simulate(name if attempt == first else f"{name}_retry{attempt}", text, folder)
         cpu += seconds
-        starts = rate.read_events(events, "start")
-        time, v_in, v_out = rate.read_wave(wave)
-        whole = rate.Train(starts, time, v_in, v_out, name=name, **timing)
-
-        # the current's own window ends where the continuation begins
-        own = rate.Train(starts[starts < tswitch], time, v_in, v_out, name=name, **timing)
-        # stopped short of the stop time that the deck prints, so before the switch
-        runaway = time[-1] < float(f"{tstop:.9g}") * (1 - 1e-7)
         try:
-            if runaway:
-                value = rate.held_from(own, 0, rate.INTERVALS)
-                if value is None:
-                    raise BenchError(f"{name}: OUT ran {RUNAWAY:g} V past UTP at {time[-1]:.6g} s, "
-                                     f"but the train is not held at the ceiling")
-                after = (value, True) if stretch is not None else None
-                return value, whole, after, cpu, attempt
-            value = rate.loaded_rate(own, current, **load) if loaded else rate.unloaded_rate(own)
-            after = None
-            if stretch is not None:
-                after = rate.segment_rate(whole, tswitch, current=stretch, loaded=loaded, **load)
-            return value, whole, after, cpu, attempt
+            return (*judge(values, name, events, wave, current, loaded, stretch, tstop, tswitch), cpu, attempt)
         except rate.TooShort:
             if attempt == RETRIES:
                 raise
+
+
+def sweep(template, values, header, cells, folder, loaded):
+    """The first runs of all currents of one sweep in one ngspice, which reads the models and the cells once,
+    and the retries of a run too short for its window on their own. Returns (value, train, after, retries)
+    for each current, and the CPU seconds of the sweep."""
+    name = "load" if loaded else "noload"
+    runs = []
+    for current in rate.CURRENTS:
+        stretch = rate.STRETCH_CURRENT if current == rate.CURRENTS[-1] else None
+        runs.append((current, stretch, *plan(values, current, loaded, stretch)))
+    level = values["utp"] + RUNAWAY
+    current, stretch, tstep, tstop, tswitch = runs[0]
+    text = deck(template, header, cells, current, loaded, tstep, tstop, tswitch, stretch, level, runs=runs[1:])
+    place, cpu = run_deck(name, text, folder, [tag(current) for current, *_ in runs])
+
+    found = []
+    for current, stretch, tstep, tstop, tswitch in runs:
+        here = os.path.join(place, tag(current))
+        try:
+            value, whole, after = judge(values, f"{name}_{tag(current)}", os.path.join(here, "events.txt"),
+                                        os.path.join(here, "wave.txt"), current, loaded, stretch, tstop, tswitch)
+            retries = 0
+        except rate.TooShort:
+            value, whole, after, seconds, retries = point(template, values, header, cells, folder, current, loaded,
+                                                          stretch, first=1)
+            cpu += seconds
+        found.append((value, whole, after, retries))
+    return found, cpu
 
 
 def inside_bursts(values, train, current, loaded, stretch, retries):
@@ -208,26 +265,26 @@ def measure(template, header, cells, folder):
     trains, printed = [], []
 
     for loaded in (False, True):
-        sweep = "load" if loaded else "noload"
-        for current in rate.CURRENTS:
+        name = "load" if loaded else "noload"
+        found, cpu = sweep(template, values, header, cells, folder, loaded)
+        for current, (value, whole, after, retries) in zip(rate.CURRENTS, found):
             extra = rate.STRETCH_CURRENT if current == rate.CURRENTS[-1] else None
-            value, whole, after, cpu, retries = point(template, values, header, cells, folder, current, loaded, extra)
             sweeps[loaded].append(value)
             trains.append(whole)
-            printed += [f"rate_{tag(current)}_{sweep}_khz = {value / 1e3:.9g}",
-                        f"events_{tag(current)}_{sweep} = {len(whole)}",
-                        f"bursting_{tag(current)}_{sweep} = {inside_bursts(values, whole, current, loaded, extra, retries)}",
-                        f"retries_{tag(current)}_{sweep} = {retries}",
-                        f"cpu_{tag(current)}_{sweep}_s = {cpu:.2f}"]
+            printed += [f"rate_{tag(current)}_{name}_khz = {value / 1e3:.9g}",
+                        f"events_{tag(current)}_{name} = {len(whole)}",
+                        f"bursting_{tag(current)}_{name} = {inside_bursts(values, whole, current, loaded, extra, retries)}",
+                        f"retries_{tag(current)}_{name} = {retries}"]
             if loaded and current == rate.CURRENTS[0]:
                 printed.append(f"first_event_us = {rate.first_event(whole, JOIN) * 1e6:.9g}")
             if after is not None:
                 stretch[loaded] = after[0]
-                printed += [f"rate_{tag(extra)}_{sweep}_khz = {after[0] / 1e3:.9g}",
-                            f"held_{tag(extra)}_{sweep} = {int(after[1])}"]
+                printed += [f"rate_{tag(extra)}_{name}_khz = {after[0] / 1e3:.9g}",
+                            f"held_{tag(extra)}_{name} = {int(after[1])}"]
+        printed.append(f"cpu_{name}_s = {cpu:.2f}")
 
-        fit = rate.fit(rate.CURRENTS, sweeps[loaded], sweep)
-        printed += [f"deviation_{tag(current)}_{sweep}_pct = {deviation:.6g}"
+        fit = rate.fit(rate.CURRENTS, sweeps[loaded], name)
+        printed += [f"deviation_{tag(current)}_{name}_pct = {deviation:.6g}"
                     for current, deviation in zip(rate.CURRENTS, fit.deviation_pct)]
 
     figures = rate.figures(rate.CURRENTS, sweeps[False], sweeps[True], stretch[False], stretch[True], rate.STRETCH_CURRENT)
@@ -277,7 +334,7 @@ def merged_cells(netlist, header, folder):
             if "mismatch" in handle.read().lower():
                 raise BenchError(f"{header} loads mismatch models, and merged fingers would share one draw")
         with open(netlist) as handle:
-            text = merge_parallel(handle.read())
+            text = merge_parallel(handle.read(), drop_idle=True)
     except OSError as error:
         raise BenchError(f"can't read {error.filename}") from None
     except DeviceListError as error:

@@ -101,6 +101,34 @@ def test_merge_keeps_a_device_that_differs(old, new):
     assert len([line for line in devices_of(merged) if "sg13_hv" in line]) == 2
 
 
+def test_merge_drops_only_devices_with_every_terminal_on_one_net():
+    text = "\n".join([
+        ".subckt pair A B G VSS VDD",
+        "X0 A G B VSS sg13_hv_nmos w=2u l=1u",
+        "X1 VSS VSS VSS VSS sg13_hv_nmos ad=2p pd=6u as=0.36n ps=1.5m w=2u l=1u m=4",
+        "X2 vdd VDD Vdd VDD sg13_hv_pmos w=2u l=1u",
+        "X3 VSS VSS VSS A sg13_hv_nmos w=2u l=1u",
+        "X4 G VSS VSS VSS sg13_hv_nmos w=2u l=1u",
+        "X5 VSS VSS cap_cmim l=8u w=8u m=38",
+        "X6 A VSS cap_cmim l=8u w=8u",
+        ".ends pair",
+    ])
+    kept = devices_of(netlist.merge_parallel(text, drop_idle=True))
+    assert [line.split()[0] for line in kept] == ["X0", "X3", "X4", "X6"]
+    # without the option every device stays
+    assert len(devices_of(netlist.merge_parallel(text))) == 7
+
+
+@pytest.mark.parametrize("line, words", [
+    ("X1 VSS VSS VSS sg13_hv_nmos w=2u l=1u", "four terminals"),
+    ("X1 VSS cap_cmim l=8u w=8u", "two terminals"),
+    ("X1 VSS VSS cap_cmim l=8u w=8u m=-1", "positive"),
+])
+def test_dropping_refuses_a_garbled_dummy(line, words):
+    with pytest.raises(netlist.DeviceListError, match=words):
+        netlist.merge_parallel(f".subckt pair VSS\n{line}\n.ends pair\n", drop_idle=True)
+
+
 def test_merge_keeps_cells_apart():
     text = ".subckt one A B\nX1 A B cap_cmim l=8u w=8u\n.ends one\n.subckt two A B\nX1 A B cap_cmim l=8u w=8u\n.ends two\n"
     assert devices_of(netlist.merge_parallel(text)) == ["X1 A B cap_cmim l=8u w=8u m=1"] * 2

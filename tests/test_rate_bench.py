@@ -143,12 +143,53 @@ def test_merged_fingers_give_the_rate_of_the_extracted_netlist(template, extract
              for name, cells in (("merged", merged), ("whole", whole))]
     assert rates[0] == pytest.approx(rates[1], rel=5e-4)
 
-    # 153 devices became 55 in the beam-loss block when this was written
+    # 153 devices became 55 in the beam-loss block when this was written; in the layout of commit 1bfb308
+    # 216 became 41, its seven dummy MOSFETs and its dummy capacitor units left out
     counts = []
     for path in (merged, whole):
         with open(path) as handle:
             counts.append(sum(line[:1] in "xX" for line in netlist.logical_lines(handle.read()) if line))
     assert counts[0] < 0.5 * counts[1]
+
+
+def test_one_ngspice_runs_a_sweep_as_decks_of_their_own_would(template, extracted, tmp_path):
+    """Two unloaded points in one ngspice, about 4 s of CPU, against the second point alone, about 2 s:
+    alterparam and reset give the second run the waveform, time point for time point, of a deck of its own."""
+    _, header, cells, _ = extracted
+    values = BENCH.parameters(template)
+    level = values["utp"] + BENCH.RUNAWAY
+    runs = [(current, None, *BENCH.plan(values, current, False)) for current in (300e-9, 100e-9)]
+    text = BENCH.deck(template, header, cells, 300e-9, False, *runs[0][2:], None, level, runs=runs[1:])
+    assert text.count("\ntran ") == 2 and "alterparam iin=1e-07" in text and "wrdata 100na/wave.txt" in text
+    place, _ = BENCH.run_deck("noload", text, str(tmp_path), ["300na", "100na"])
+
+    alone = BENCH.deck(template, header, cells, 100e-9, False, *runs[1][2:], None, level)
+    _, wave, _ = BENCH.simulate("alone", alone, str(tmp_path))
+    with open(os.path.join(place, "100na", "wave.txt")) as together, open(wave) as single:
+        assert together.read() == single.read()
+
+
+def test_a_sweep_runs_again_on_its_own_only_the_point_too_short_for_its_window(template, tmp_path, monkeypatch):
+    values = BENCH.parameters(template)
+    monkeypatch.setattr(BENCH, "run_deck", lambda name, text, folder, runs: (str(tmp_path), 1.0))
+
+    def judged(values, name, events, wave, current, loaded, stretch, tstop, tswitch):
+        if current == 30e-9:
+            raise rate.TooShort(f"{name}: too short")
+        return current * 1e14, "train", None
+
+    again = []
+
+    def retried(template, values, header, cells, folder, current, loaded, stretch=None, finer=1, first=0):
+        again.append((current, first))
+        return 3e6, "longer train", None, 2.5, 1
+
+    monkeypatch.setattr(BENCH, "judge", judged)
+    monkeypatch.setattr(BENCH, "point", retried)
+    found, cpu = BENCH.sweep(template, values, "header.spice", "cells.spice", str(tmp_path), False)
+    assert again == [(30e-9, 1)]
+    assert [retries for *_, retries in found] == [0, 1, 0, 0, 0]
+    assert found[1][:2] == (3e6, "longer train") and cpu == pytest.approx(3.5)
 
 
 def test_merging_refuses_mismatch_models(tmp_path):

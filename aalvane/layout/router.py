@@ -238,7 +238,7 @@ def route_net(grid, net, order, first):
         sources = [node for node in pin if usable(node, wide)]
         if not sources:
             raise RouteError(net.name, f"net {net.name}: no node of its pin at {grid.where(pin[0])} is free")
-        path, stopped = search(grid, number, sources, bears, tree, metal, low, high, wide, usable, via_cost)
+        path, stopped = search(grid, number, sources, bears, tree, metal, low, high, wide, net.confine, via_cost)
         if path is None:
             raise RouteError(net.name, f"net {net.name}: can't join its pin at {grid.where(pin[0])} to the rest "
                                        f"of the net; the search stopped at {grid.where(stopped)}")
@@ -291,57 +291,94 @@ def box_distance(grid, node, low, high):
     return dx * grid.pitch[0] + dy * grid.pitch[1]
 
 
-def search(grid, number, sources, bears, targets, metal, low, high, wide, usable, via_cost):
+def search(grid, number, sources, bears, targets, metal, low, high, wide, confine, via_cost):
     """(the cheapest path from any source to any target node or None, the node reached nearest the targets).
     A state is a node and whether it was reached through a via, because a via may not follow a via, nor
-    leave a bare source, nor land on a target node without metal."""
+    leave a bare source, nor land on a target node without metal.
+
+    The loop below is the router's whole cost, so the tests of a node (on the grid, free or the net's own,
+    inside the confine, and its partner too for a wide wire) and the distance to the tree's box are
+    written out in it; Grid.index, Grid.free_for, Confine.allows and box_distance say the same."""
     counter = itertools.count()
     heap, cost, parent = [], {}, {}
+    push, pop = heapq.heappush, heapq.heappop
     toll = BESIDE_PITCHES * grid.pitch[1] * WEIGHT
+    columns, rows, layers = grid.columns, grid.rows, len(LAYERS)
+    owner, near = grid.owner, grid.beside
+    across, up = grid.pitch[0] * WEIGHT, grid.pitch[1] * WEIGHT
+    low_x, low_y = low
+    high_x, high_y = high
+    steps = [across if along else up for along in ALONG_X]
+    below = confine.below if confine else 0
+    if confine:
+        (first_column, last_column), (first_row, last_row) = confine.columns, confine.rows
+
+    def free(layer, column, row):
+        if not (0 <= column < columns and 0 <= row < rows):
+            return False
+        held = owner[(layer * rows + row) * columns + column]
+        if held != FREE and held != number:
+            return False
+        return layer >= below or (first_column <= column <= last_column and first_row <= row <= last_row)
+
+    # a state is a number: twice the node's index, plus one when a via reached it
+    plane = rows * columns
     for node in sources:
-        state = (node, not bears)
+        state = 2 * grid.index(node) + (not bears)
         cost[state] = 0
         parent[state] = None
         guess = box_distance(grid, node, low, high) * WEIGHT
-        heapq.heappush(heap, (guess, guess, next(counter), state))
+        push(heap, (guess, guess, next(counter), state))
     nearest = (None, sources[0])
+    held = {grid.index(node) for node in targets}
+    with_metal = {grid.index(node) for node in metal}
+
+    def node_of(at):
+        layer, rest = divmod(at, plane)
+        row, column = divmod(rest, columns)
+        return layer, column, row
 
     while heap:
-        estimate, guess, _tie, state = heapq.heappop(heap)
-        node, through_via = state
+        estimate, guess, _tie, state = pop(heap)
         spent = cost[state]
         if estimate - guess > spent:
             continue
-        if node in targets and (not through_via or node in metal):
+        at, through_via = state >> 1, state & 1
+        if at in held and (not through_via or at in with_metal):
             path = []
             while state is not None:
-                path.append(state[0])
+                path.append(node_of(state >> 1))
                 state = parent[state]
-            return path[::-1], node
+            return path[::-1], node_of(at)
         if nearest[0] is None or guess < nearest[0]:
-            nearest = (guess, node)
+            nearest = (guess, node_of(at))
 
-        layer, column, row = node
-        moves = []
-        step = grid.step(layer) * WEIGHT
+        layer, column, row = node_of(at)
+        step = steps[layer]
         if ALONG_X[layer]:
-            moves += [((layer, column - 1, row), step, False), ((layer, column + 1, row), step, False)]
+            moves = [(layer, column - 1, row, step, 0), (layer, column + 1, row, step, 0)]
         else:
-            moves += [((layer, column, row - 1), step, False), ((layer, column, row + 1), step, False)]
+            moves = [(layer, column, row - 1, step, 0), (layer, column, row + 1, step, 0)]
         if not through_via:
-            moves += [((layer - 1, column, row), via_cost, True), ((layer + 1, column, row), via_cost, True)]
+            moves += [(layer - 1, column, row, via_cost, 1), (layer + 1, column, row, via_cost, 1)]
 
-        for following, price, via in moves:
-            if not 0 <= following[0] < len(LAYERS) or not usable(following, wide):
+        for to_layer, to_column, to_row, price, via in moves:
+            if not 0 <= to_layer < layers or not free(to_layer, to_column, to_row):
                 continue
-            next_state = (following, via)
+            if wide and not (free(to_layer, to_column, to_row + 1) if ALONG_X[to_layer]
+                             else free(to_layer, to_column + 1, to_row)):
+                continue
+            to = (to_layer * rows + to_row) * columns + to_column
+            next_state = 2 * to + via
             total = spent + price
-            if grid.beside[grid.index(following)] not in (FREE, number):
+            passed = near[to]
+            if passed != FREE and passed != number:
                 total += toll
             if total < cost.get(next_state, total + 1):
                 cost[next_state] = total
                 parent[next_state] = state
-                ahead = box_distance(grid, following, low, high) * WEIGHT
-                heapq.heappush(heap, (total + ahead, ahead, next(counter), next_state))
+                ahead = (max(low_x - to_column, 0, to_column - high_x) * across
+                         + max(low_y - to_row, 0, to_row - high_y) * up)
+                push(heap, (total + ahead, ahead, next(counter), next_state))
 
     return None, nearest[1]
