@@ -677,4 +677,7 @@ sign-off run of the router's first version, against 20 % allowed. With the quiet
 0.344 % against the predicted 0.276 %, 19.8 % apart, which agrees by a thin margin. The
 solver's own error at the bench's tolerances moved the same figure by more than that before
 (finding D3), and the law still lacks the TOP wiring (C5). In the run of commit ea2aec4, whose
-terminal stubs add 0.02 fF to TOP, it reads 0.338 %, 18.2 % apart.
+terminal stubs add 0.02 fF to TOP, it reads 0.338 %, 18.2 % apart. The rate bench of commit
+2de98be leaves the dummies out of its netlist, which changes only the solver's rounding, and
+there it reads 0.374 %, 26.1 % apart, so the figure is listed again as
+aalvane:miss:agreement_area_monitor_rate_linearity_pct.

@@ -309,6 +309,11 @@ The detector is joined at 300 ns. Until then an ideal follower holds the request
 load at IN's own voltage, so the join moves no charge, and the current source pulling I out
 of IN starts at the join. Each corner runs ten transients: 10, 30, 100 and 300 nA and 1 µA,
 each without the load and with it. Both 1 µA runs continue at 2.6 µA after their own window.
+The five transients of a sweep run one after the other in one ngspice, which reads the models
+and the cells once: its control block gives each run its current, switch time and stop time by
+``alterparam`` and builds the circuit again with ``reset``, so that each run is the one that a
+deck of its own would give, time point for time point (tests/test_rate_bench.py holds the
+waveform of a second run to that of the same point run alone).
 
 The rate is counted between comparator crossings. The comparator only switches at analog
 time points, which lie up to tstep apart on the ramp, so the crossing of OUT through VTH is
@@ -340,8 +345,8 @@ Events inside a burst start on the lock and take their digital times. The window
   taken as held at the ceiling too.
 
 tstep is a twentieth of the ramp between two events, Qref/(20·I), and the edges bring their
-own breakpoints. A run that proves too short for its window is run again 1.5 times longer,
-at most twice. A rate of zero or below fails the run.
+own breakpoints. A run that proves too short for its window is run again on its own, 1.5
+times longer, at most twice. A rate of zero or below fails the run.
 
 The extractor writes every finger and every capacitor unit as a device of its own, 126
 transistors and 90 cap_cmim units (dummies included) in the beam-loss block. Before its runs the bench merges each set of identical devices between the same nets
@@ -350,7 +355,12 @@ may swap within a set when their areas and perimeters swap with them. That leave
 On the strip layout before the common-centroid placement (102 transistors and 51 units, 55
 after the merge) the loaded 1 µA transient at tt took 49 s in place of 99 s. The merge is exact (the kit's subcircuits pass m to the
 model), but the solver then takes other time steps. A merged set shares one mismatch draw,
-so the bench refuses a models header with mismatch libraries.
+so the bench refuses a models header with mismatch libraries. The merge also leaves out every
+device whose terminals all lie on one net: the dummies of the matched groups, with drain, gate,
+source and bulk on VSS or VDD, and the dummy capacitor units with both plates on VSS. No
+voltage lies across any of their junctions, gates or plates, so they carry no current and
+their charge never changes. In the layout of commit 1bfb308 that leaves 41 of the beam-loss
+block's 216 devices, in place of 49, and it took a quarter of the bench's CPU (below).
 
 The bench prints the rate and deviation at every current, and these figures:
 

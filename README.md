@@ -69,7 +69,9 @@ It counts events between comparator crossings, in windows counted in events and 
 (aalvane/rate.py), and prints linearity_pct with the other rate figures. It imports the
 package, so signoff runs it with .venv/bin/python. Before its runs it merges the extracted
 netlist's parallel fingers and capacitor units into one device each with its multiplier
-(netlist.merge_parallel), which halves the CPU time of a transient.
+(netlist.merge_parallel), which halves the CPU time of a transient, and leaves out the dummies,
+whose terminals all lie on one net. The five points of a sweep run in one ngspice, which reads
+the models and cells once.
 
 After each sign-off, `python -m aalvane.checks.agreement VARIANT` reads signoff's
 spec/values.csv (and, for a figure that no row holds, the runs' logs), converts each figure
