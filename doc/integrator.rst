@@ -384,8 +384,8 @@ The bench prints the rate and deviation at every current, and these figures:
    * - rate.least_spacing_ns
      - the least time between two event starts over every run
 
-The figures below come from the sign-off runs of commit ea2aec4 on 2026-12-21, on the netlists
-that signoff extracted. ``make rate-figures`` collected them into
+The figures below come from the sign-off runs of commit 5ad67db in .ci/run on 2026-12-21, on
+the netlists that signoff extracted. ``make rate-figures`` collected them into
 doc/rate_figures.csv and wrote the tables that follow (doc/rate_figures.rst), and
 ``make plot`` drew doc/rate_error.png from the same file. Each variant's rates are given at
 tt and at the corner of its greatest linearity figure.
@@ -396,8 +396,14 @@ tt and at the corner of its greatest linearity figure.
 
    Deviation of the count rate from each sweep's relative-weighted line, every corner.
 
-The linearity row holds at every corner in both variants, at 0.329 % at worst in the
-beam-loss channel (ss_hot) and 0.417 % in the area monitor (fs). The runs of commits 6015753
+The linearity row holds at every corner in both variants, at 0.330 % at worst in the
+beam-loss channel (ss_hot) and 0.406 % in the area monitor (fs). With the dummies in the
+bench's netlist, on the same layout (commit 1bfb308), they read 0.329 % and 0.417 %. No voltage
+lies across a dummy, so leaving it out changes only the solver's rounding, and yet it moved
+the area monitor's unloaded figure at single corners by up to 0.057 % (0.332 % to 0.275 % at sf,
+0.338 % to 0.374 % at tt) and its loaded one by up to 0.17 % (0.060 % to 0.233 % at sf, 0.100 %
+to 0.267 % at fs): other time steps move the loaded loop's bursts, and that is the bench's own
+spread. The runs of commits 6015753
 and 071fd31 read 0.332 % (ss_hot) and 0.344 % (tt) on a layout that differs only by two
 Metal4 stubs, which add 0.04 fF and 0.02 fF to TOP (doc/layout.rst). The area monitor's fs
 figure moved from 0.340 % to 0.417 % and its loaded figure at tt from 0.092 % to 0.257 %,
@@ -406,7 +412,7 @@ for a change of the wiring that small. With the one-track-per-net channels (comm
 they read 0.320 % and 0.360 %, and before the common-centroid placement (commit 32129b8)
 0.350 % and 0.403 %. The stretch row to 2.6 µA is not met. Both requests ask more than their
 ceiling there, the timing holds the rate at the ceiling, and the line bends by the shortfall
-(10.59 % to 20.37 % and 10.38 % to 20.03 % over the corners). That is a property of the
+(10.59 % to 20.37 % and 10.38 % to 20.05 % over the corners). That is a property of the
 requests, and it stands in signoff/pending.
 
 I/Qref at 1 µA would read 1000.4 kHz and 5002.5 kHz, but the block moves 1019.6 fC and
@@ -705,7 +711,7 @@ its own length the area monitor's injector falls behind altogether: its unloaded
 and its loaded runs from 300 nA up count at the ceiling, 9959 kHz, and every loaded run below
 2.6 µA counts in bursts (15 to 27 in the bench's bursting figures).
 
-In the sign-off run of commit ea2aec4 the fault entry fails spec:linearity in both
+In the sign-off run of commit 5ad67db the fault entry fails spec:linearity in both
 variants. Its linearity per corner, without the fault and with it, in per cent (the row takes
 the worse sweep, against 1 %):
 
@@ -718,54 +724,55 @@ the worse sweep, against 1 %):
      - Area monitor, clean
      - Area monitor, slow MLOW
    * - tt
-     - 0.295 / 0.048
-     - 0.231 / 1.338
-     - 0.338 / 0.257
-     - 76.8 / 156.9
+     - 0.299 / 0.064
+     - 0.226 / 1.142
+     - 0.374 / 0.277
+     - 76.9 / 156.9
    * - ss
-     - 0.286 / 0.137
-     - 0.206 / 2.151
-     - 0.352 / 0.104
-     - 94.6 / 173.1
+     - 0.289 / 0.134
+     - 0.213 / 1.967
+     - 0.328 / 0.097
+     - 94.4 / 173.2
    * - ff
-     - 0.305 / 0.129
-     - 0.265 / 0.577
-     - 0.343 / 0.096
-     - 60.0 / 628.4
+     - 0.307 / 0.025
+     - 0.262 / 0.430
+     - 0.358 / 0.121
+     - 59.9 / 628.5
    * - sf
-     - 0.292 / 0.067
-     - 0.211 / 1.671
-     - 0.332 / 0.060
-     - 76.7 / 158.0
+     - 0.290 / 0.049
+     - 0.211 / 1.537
+     - 0.275 / 0.233
+     - 76.8 / 158.0
    * - fs
-     - 0.300 / 0.056
-     - 0.264 / 0.952
-     - 0.417 / 0.100
-     - 77.0 / 156.3
+     - 0.298 / 0.051
+     - 0.269 / 1.183
+     - 0.406 / 0.267
+     - 77.0 / 156.6
    * - ss_hot
-     - 0.329 / 0.097
-     - 0.069 / 4.557
-     - 0.348 / 0.298
-     - 93.4 / 157.0
+     - 0.330 / 0.124
+     - 0.070 / 4.511
+     - 0.351 / 0.286
+     - 93.4 / 149.8
    * - ff_cold
-     - 0.272 / 0.021
-     - 0.248 / 0.132
-     - 0.342 / 0.238
-     - 60.2 / 147.2
+     - 0.271 / 0.042
+     - 0.243 / 0.124
+     - 0.348 / 0.237
+     - 60.4 / 147.1
 
-The beam-loss channel is caught at four of its seven corners, all through the loaded sweep,
-and missed at ff, fs and ff_cold, where the faster switch recharges within the burst spacing.
+The beam-loss channel is caught at five of its seven corners, all through the loaded sweep,
+and missed at ff and ff_cold, where the faster switch recharges within the burst spacing.
 The entry needs only one corner, so it holds, but the margin is thin, as the review of the
-bench foresaw (finding C3). Under the fault it reads 1.338 % to 4.557 % where it is caught and 0.132 % to
-0.952 % where it is missed. In the run of commit 6015753 it was caught at the same four
-corners (1.138 % to 4.500 %). With the one-track-per-net channels (commit 12fd5da) it was caught
+bench foresaw (finding C3). Under the fault it reads 1.142 % to 4.511 % where it is caught, and
+0.430 % and 0.243 % where it is missed. With the dummies in the bench's netlist (commit
+ea2aec4) it was caught at four corners and read 0.952 % at fs. In the run of commit 6015753 it
+was caught at the same four corners (1.138 % to 4.500 %). With the one-track-per-net channels (commit 12fd5da) it was caught
 at five corners (1.179 % to 4.537 %), and on the strip layout before the common-centroid
 placement (commit 7fdf368) at four, with figures of 0.734 % to 4.598 % under the fault.
 
 In the area monitor the planted stack (89.59 µm, nine devices of 9.96 µm) falls behind. Its
 unloaded 1 µA run is held at the ceiling at every corner, and so are its loaded runs from
 300 nA up (from 100 nA at ff). Below that the loaded runs count 2.6 to 3.7 times the clean
-block's rate (126 kHz to 181 kHz at 10 nA against 48.6 kHz), because each event moves only part
+block's rate (127 kHz to 180 kHz at 10 nA against 49.0 kHz at tt), because each event moves only part
 of Qref. The figures read 147 % to 173 % and 628 % at ff. With the one-track-per-net channels the loaded
 sweep was a flat line at the ceiling from 30 nA up, which the bench holds to the unloaded
 sweep's line, and read 538 % to 18221 %; on the strip layout 96.8 % to 201.8 %. Before that
@@ -773,20 +780,145 @@ rule the bench refused a flat sweep as one whose slope is not positive, and in a
 of the placement with the array at the bottom of the block, at three corners, the fault went
 uncaught, because a refusal is no catch.
 
-Cost. In .ci/run of commit ea2aec4 on two cores the rate bench took 69 s to 101 s of CPU per
-corner in the beam-loss channel, 9.8 minutes over the seven corners, and 52 s to 86 s, 7.3
-minutes, in the area monitor. The loaded 1 µA run is the costly one, 39 s at tt in the
-beam-loss channel. Under the slow-switch fault the bench took 109 s to 128 s per corner, 13.6
-minutes, in the beam-loss channel and 78 s to 95 s, 10.2 minutes, in the area monitor, where
-the faulted block's runs that ran away were stopped at 0.5 V past UTP. The whole .ci/run took
-35 min 48 s and 66.5 minutes of CPU there. In .ci/run of commit 6015753, whose layout lacks
-only the two longer stubs, it took 30 min 45 s and 57.4 minutes, with 7.8 and 5.8 minutes for
-the clean bench and 12.2 and 8.9 under the fault. Whether the host's speed or the runs' own
-step counts make the difference was not measured. With the one-track-per-net channels (commit 44df4ce)
-it took 32 min 13 s and 57.9 minutes, with 9.5 and 6.8 minutes for the clean bench and 14.0
-and 9.9 minutes under the fault (30 min 39 s and 53.7 minutes on the strip layout, commit
-f5da594). Before the stop the area monitor's faulted tt corner took 245 s on the strip layout,
-with the same figures (``signoff sim`` at tt).
+Cost
+~~~~
+
+The rate bench and its slow-switch fault take most of .ci/run's CPU time. The figures here
+come from .ci/run pinned to two cores of one host with nothing else running, in one session
+on 2026-12-21: commit ef0da64 at the session's start, commit 5ad67db two hours later, and
+commit ef0da64 again right after it. The same commit took 15 % more CPU in the first run than
+in the second, so each comparison below is of runs side by side in time, or of decks run at
+the same time on cores of their own.
+
+In the first run of commit ef0da64 (26 min 3 s, 46.9 CPU minutes) the clean bench took 464 s
+of CPU over the seven corners in the beam-loss channel and 335 s in the area monitor, and
+574 s and 422 s under the fault, 30 of the 46.9 minutes. No run was retried, clean or
+faulted. The bench's cpu and events lines show why the fault's rerun costs more, per corner
+and current:
+
+- In the beam-loss channel the faulted loaded 1 µA run takes 34 s to 56 s per corner
+  against 23 s to 39 s, with 3 % to 19 % more events (148 to 166 against 133 to 158). Each
+  event costs more: the slow MLOW is a stack of five devices in series, four transistors
+  more in the netlist, and its bottom plate still recharges when the next event of a burst
+  starts, so the solver's steps stay short through the bursts. The other runs cost about what
+  they cost clean.
+- In the area monitor the faulted loaded runs at 10 nA and 30 nA fire 27 to 74 events
+  against 10 to 12 and take 7 s to 22 s against 2 s to 4 s, because each event moves only
+  part of Qref while the run's length is planned from the clean block's period. Their windows
+  had ended after 11 % and 19 % of the run (ff_cold). From 300 nA up the faulted loaded runs
+  are held and stop at the runaway level after 13 to 16 events against 76 to 89, so they cost
+  less than the clean ones.
+- No run was retried, so every window matched within the planned length, and the held runs
+  stop at 0.5 V past UTP, after 13 to 16 events.
+
+Three changes cut the CPU and keep every measurement:
+
+- The bench leaves the dummies out of its netlist (above). Run side by side at tt, a corner
+  took 48.6 s against 52.6 s (area monitor), 63.7 s against 68.0 s (beam-loss) and 99.3 s
+  against 107.9 s (beam-loss under the fault) with and without them; the faulted area monitor
+  took 66.5 s against 67.6 s. The first three pairs ran at the same time, six decks on six
+  cores, which lengthens every run against two on two, and the fourth after them.
+- The five transients of a sweep run in one ngspice (above), which reads the models and the
+  cells once: about 0.35 s of a run's 0.85 s of set-up. The operating point, 0.4 s, is still
+  solved for each run, since reset builds the circuit again.
+- The router's search tests its nodes inline: a layout build of the beam-loss block took 12 s
+  of CPU against 20 s, with the same routes (klayout's LayoutDiff finds the three cells of both
+  variants identical). .ci/run builds each variant's layout once and again for each of the
+  six fault entries.
+
+In .ci/run of commit 5ad67db (23 min 51 s, 42.7 CPU minutes) the clean bench took 304 s and
+217 s and the faulted one 549 s and 357 s, 1427 s in all. The second run of commit ef0da64,
+right after it, took 22 min 14 s and 40.8 CPU minutes, with 413 s and 290 s for the clean
+bench and 517 s and 386 s under the fault, 1606 s in all: the host ran faster than at the
+session's start, when the same commit took 1795 s. Per corner, in seconds of CPU for the
+unloaded and the loaded sweep, the second run of ef0da64 against 5ad67db:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Beam-loss, clean
+     - Beam-loss, slow MLOW
+     - Area monitor, clean
+     - Area monitor, slow MLOW
+   * - tt
+     - 11 + 38 → 8 + 30
+     - 12 + 49 → 11 + 55
+     - 10 + 24 → 8 + 21
+     - 20 + 41 → 13 + 36
+   * - ss
+     - 11 + 37 → 8 + 28
+     - 11 + 52 → 15 + 62
+     - 9 + 24 → 7 + 19
+     - 13 + 31 → 12 + 32
+   * - ff
+     - 12 + 53 → 9 + 34
+     - 15 + 66 → 15 + 62
+     - 10 + 31 → 7 + 23
+     - 13 + 29 → 14 + 38
+   * - sf
+     - 13 + 52 → 7 + 30
+     - 13 + 67 → 11 + 53
+     - 11 + 32 → 8 + 20
+     - 15 + 36 → 17 + 42
+   * - fs
+     - 13 + 50 → 8 + 31
+     - 14 + 61 → 11 + 60
+     - 11 + 35 → 7 + 20
+     - 16 + 34 → 18 + 39
+   * - ss_hot
+     - 13 + 45 → 8 + 40
+     - 14 + 55 → 15 + 77
+     - 10 + 31 → 7 + 35
+     - 14 + 45 → 11 + 33
+   * - ff_cold
+     - 15 + 50 → 9 + 51
+     - 14 + 73 → 20 + 83
+     - 14 + 39 → 9 + 25
+     - 18 + 63 → 13 + 38
+   * - all seven
+     - 89 + 324 → 59 + 245
+     - 94 + 423 → 97 + 452
+     - 75 + 215 → 53 + 164
+     - 107 + 279 → 98 + 258
+
+The targets that were set, half the bench's CPU and two thirds of the whole run's, are not
+met. Against the ef0da64 run beside it the bench with its fault takes 0.89 of the CPU (1427 s
+against 1606 s), 0.74 clean and 1.00 under the fault, and the whole run 1.05 (42.7 against 40.8
+minutes), since the guard ring, the router and their tests came in between.
+
+What was tried and not kept:
+
+- A loaded run paused in ngspice's pipe mode (``stop after N``, then ``resume``) sixteen times
+  over its planned length, stopped at the first pause where a window had ended, switched there
+  to 2.6 µA by ``alter``, and taken on from where it stood where it proved too short. From the
+  windows of ef0da64's runs this would have saved about a tenth of the bench (42 s, 55 s, 23 s
+  and 83 s of 464 s, 574 s, 335 s and 422 s), a fifth under the fault in the area monitor.
+  But after a ``resume`` ngspice 45 steps over the time point of the next XSPICE event: a
+  loaded 10 nA run paused once after 100 time points left the whole run's waveform at the
+  event 5 ns after the next burst's start, 120 µs later, and a faulted beam-loss run (sf,
+  loaded 30 nA) stopped with 'Timestep too small' at xdut.mlow_s1 after its 26th pause. A
+  pause that is only ended, never resumed, leaves the run as it was, but a run can't know
+  before its pause whether its window will have ended. Every transient therefore runs whole.
+- ngspice lowers trtol from 7 to 1 when a deck holds XSPICE code models. ``set xtrtol=7``
+  halved the time points (beam-loss tt, 64.3 s to 37.4 s) but moved the linearity from
+  0.309 % to 0.521 % (beam-loss, tt) and from 0.289 % to 1.199 % (area monitor, tt);
+  xtrtol = 3 moved the area monitor's to 0.803 %. Both are far over a tenth of the 1 % limit.
+- ``method=gear`` took 27 % more time points in the loaded 1 µA run at tt, and ``itl4=40`` took
+  the same time points as the default, so the 21 % of time points rejected are the truncation
+  error's, not Newton's.
+
+What the targets would need: the CPU lies in the events. A beam-loss corner simulates about
+260 events, 145 of them in the loaded 1 µA run (20·τload of window with its lead-in and end
+bursts, and 24 held spacings at 2.6 µA), at about 150 time points each, most of them at the
+four control edges of each event, and the model evaluation of the PSP transistors takes 85 %
+of a time point. Half the CPU would need fewer events, a shorter window or fewer held spacings,
+or fewer time points per event, a looser truncation tolerance, and the trials above show the
+latter moving the linearity by more than a tenth of its limit.
+
+Earlier runs, on other hosts: in .ci/run of commit ea2aec4 the rate bench took 9.8 and 7.3
+minutes of CPU clean and 13.6 and 10.2 minutes under the fault, and the whole run 35 min 48 s
+and 66.5 CPU minutes; in that of commit 6015753, 30 min 45 s and 57.4 minutes.
 
 Stability
 ---------
