@@ -113,11 +113,11 @@ def deck(template, header, cells, current, loaded, tstep, tstop, tswitch, stretc
     ]
     # Each further run takes its parameters by alterparam, and reset builds the circuit again from the
     # deck with them, so the run is the one that a deck of its own would give.
-    for current, stretch, tstep, tstop, tswitch in runs or ():
-        after = stretch if stretch is not None else current
-        lines += ["destroy all", f"alterparam iin={current:.6g}", f"alterparam istep={after:.6g}",
-                  f"alterparam tswitch={tswitch:.9g}", "reset", "delete all",
-                  *run_lines(f"{tag(current)}/", tstep, tstop, tswitch, runaway_level)]
+    for further, further_stretch, further_tstep, further_tstop, further_tswitch in runs or ():
+        further_after = further_stretch if further_stretch is not None else further
+        lines += ["destroy all", f"alterparam iin={further:.6g}", f"alterparam istep={further_after:.6g}",
+                  f"alterparam tswitch={further_tswitch:.9g}", "reset", "delete all",
+                  *run_lines(f"{tag(further)}/", further_tstep, further_tstop, further_tswitch, runaway_level)]
     return "\n".join(lines + [".endc", ".end", ""])
 
 

@@ -309,15 +309,15 @@ def search(grid, number, sources, bears, targets, metal, low, high, wide, confin
     low_x, low_y = low
     high_x, high_y = high
     steps = [across if along else up for along in ALONG_X]
+    # without a confine every layer lies at or above `below`, so the box is never asked
     below = confine.below if confine else 0
-    if confine:
-        (first_column, last_column), (first_row, last_row) = confine.columns, confine.rows
+    (first_column, last_column), (first_row, last_row) = (confine.columns, confine.rows) if confine else ((0, 0), (0, 0))
 
     def free(layer, column, row):
         if not (0 <= column < columns and 0 <= row < rows):
             return False
-        held = owner[(layer * rows + row) * columns + column]
-        if held != FREE and held != number:
+        taker = owner[(layer * rows + row) * columns + column]
+        if taker != FREE and taker != number:
             return False
         return layer >= below or (first_column <= column <= last_column and first_row <= row <= last_row)
 
