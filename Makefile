@@ -6,9 +6,9 @@ export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
 VARIANTS := beam_loss area_monitor
 VARIANT ?= beam_loss
-CELLS := ota tswitch integrator
-TABLES := tswitch_fit.yaml hv_devices.csv
-SIZING := $(addprefix aalvane/,sizing.py request.py laws.py rate.py sheets.py units.py devices.py devicetable.py tswitch.py files.py layout/placement.py) \
+CELLS := ota tswitch integrator pad_protection
+TABLES := tswitch_fit.yaml hv_devices.csv hv_junction.csv clamp_forward.csv
+SIZING := $(addprefix aalvane/,sizing.py request.py laws.py rate.py sheets.py units.py devices.py devicetable.py tswitch.py junction.py protection.py files.py layout/placement.py) \
 	$(addprefix tables/,$(TABLES)) $(wildcard benches/*.sp)
 
 VENV := .venv
@@ -44,6 +44,12 @@ build/tables/tswitch_fit.yaml: aalvane/tswitch.py aalvane/spice.py | $(VENV)/don
 
 build/tables/hv_devices.csv: aalvane/devicetable.py aalvane/spice.py | $(VENV)/done
 	$(PYTHON) -m aalvane.devicetable $@
+
+build/tables/hv_junction.csv: aalvane/junction.py aalvane/spice.py | $(VENV)/done
+	$(PYTHON) -m aalvane.junction leak $@
+
+build/tables/clamp_forward.csv: aalvane/junction.py aalvane/spice.py | $(VENV)/done
+	$(PYTHON) -m aalvane.junction forward $@
 
 # after a change of a sweep, the rebuilt tables replace the committed ones
 update-tables: tables

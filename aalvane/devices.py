@@ -15,6 +15,7 @@ KINDS = {
     "sg13_hv_pmos": ("d", "g", "s", "b"),
     "cap_cmim": ("plus", "minus"),
     "rppd": ("plus", "minus", "bulk"),
+    "dpantenna": ("anode", "cathode"),
 }
 
 # kit ranges of the drawn devices, in metres
@@ -23,6 +24,7 @@ LIMITS = {
     "sg13_hv_pmos": {"w": (0.30e-6, None), "l": (0.40e-6, 10e-6)},
     "cap_cmim": {"w": (1.14e-6, None), "l": (1.14e-6, None)},
     "rppd": {"w": (0.50e-6, None), "l": (0.50e-6, None)},
+    "dpantenna": {"w": (0.48e-6, None), "l": (0.48e-6, None)},
 }
 
 KIT = "ihp-sg13g2"

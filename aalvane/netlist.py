@@ -136,7 +136,7 @@ def device_line(device):
     kind = device["kind"]
     if kind.startswith("sg13_hv"):
         sizes = f"w={number(device['w'])} l={number(device['l'])} ng={device['fingers']} m={device['multiplier']}"
-    elif kind == "cap_cmim":
+    elif kind in ("cap_cmim", "dpantenna"):
         sizes = f"w={number(device['w'])} l={number(device['l'])} m={device['multiplier']}"
     else:
         sizes = f"w={number(device['w'])} l={number(device['l'])} b=0 m={device['multiplier']}"

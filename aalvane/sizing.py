@@ -13,7 +13,7 @@ import numpy as np
 import sympy
 from scipy.optimize import brentq
 
-from aalvane import devicetable, laws, rate, sheets, tswitch
+from aalvane import devicetable, laws, protection, rate, sheets, tswitch
 from aalvane.devices import LIMITS, check, cmim_capacitance, write_json
 from aalvane.files import write_text
 from aalvane.layout import placement
@@ -614,7 +614,7 @@ def predict_block(sizing, leak_27, fit, length, gm1):
         ("leak.clamp_vds_mv", "the tie holds the middle node at VCM, so the predicted Vds is the offset of the "
                               "leakage bench's forced IN, zero in the laws"),
         ("cal.ratio_error_pct", "the input mux and the calibration bench are not built yet"),
-        ("padleak.leak_fa", "the pad protection and the mux are not built yet"),
+        ("padleak.leak_fa", "the pad_mux cell and its padleak bench are not built yet"),
         ("integrator.area_um2", "the tool has no area model of the placement yet"),
     ]
 
@@ -648,6 +648,7 @@ def size(request, fit=None):
         "cin": f"{sizing.value('cin'):.6g}",
         "tau_load": f"{sizing.value('tau_load'):.6g}",
     }
+    protection.size(sizing)
     return sizing
 
 
@@ -713,7 +714,8 @@ def main(argv=None):
         request = read_request(args.request)
         sizing = size(request)
         write(sizing, args.request, args.folder)
-    except (RequestError, SizingError, laws.LawError, tswitch.FitError, devicetable.TableError) as error:
+    except (RequestError, SizingError, laws.LawError, tswitch.FitError, devicetable.TableError,
+            protection.ProtectionError) as error:
         print(f"aalvane.sizing: {error}", file=sys.stderr)
         return 2
     print(f"{request.name}: Qref {sizing.value('qref') * 1e15:.1f} fC, Cf {sizing.value('cf') * 1e12:.3f} pF, "

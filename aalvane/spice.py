@@ -14,8 +14,8 @@ PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 LEAKAGE_GMIN = 1e-18
 LEAKAGE_OPTIONS = f".option gmin={LEAKAGE_GMIN:g} abstol=1e-20"
 
-# The rf model cards of the kit need the nqs model, or every run warns about them.
-OSDI = ("psp103.osdi", "psp103_nqs.osdi")
+# The rf model cards of the kit need the nqs model, or every run warns about them. The rppd is an r3_cmc.
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 VALUE = re.compile(r"^\s*([A-Za-z_@][\w.@\[\]:]*)\s*=\s*(\S.*?)\s*$")
 # The transient fallback after failed source stepping reads nanoamperes of junction leakage, so it fails the run.
@@ -201,6 +201,7 @@ def start_up(folder, corner="tt", temp=27.0):
             f".lib {models}/models/cornerMOSlv.lib mos_{corner}",
             f".lib {models}/models/cornerRES.lib res_typ",
             f".lib {models}/models/cornerCAP.lib cap_typ",
+            f".lib {models}/models/cornerDIO.lib dio_{corner if corner in ('ss', 'ff') else 'tt'}",
             f".temp {temp:g}", ".param vdd=3.3", ""]))
     with open(os.path.join(folder, ".spiceinit"), "w") as out:
         out.write("\n".join(["set num_threads=1"] + [f"osdi {models}/osdi/{name}" for name in OSDI]) + "\n")

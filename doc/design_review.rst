@@ -169,7 +169,26 @@ study/junction_leak.sh: one 4 µm HV NMOS diffusion at 1.2 V leaks 1.87 fA (tt) 
      - The positive clamp stays a dpantenna. The negative clamp becomes an n+ diode in an
        isolated p-well tied to the guard node, proved clean in DRC and LVS before the pad
        is designed.
-     - Not built yet: the pad protection cell. Listed as aalvane:miss:dantenna_on_substrate.
+     - The pad protection cell (doc/pad_protection.rst). The isolated p-well can't be
+       extracted, so the negative clamp is an HV NMOS with drain and source on PROT, listed as
+       aalvane:miss:isolated_pwell_clamp.
+
+Found while building the pad protection
+---------------------------------------
+
+The plan's clamps hold only at the size that carries 1 mA. At least size the kit's models give
+the dpantenna 7.0 V at 1 mA (5 µm square, from the card's series resistance of
+1.7 × 10⁵ Ω µm² and knee current of 0.3 µA per µm²) and a 0.3 µm NMOS −11.4 V, far past the
+devices on PROT. The tool therefore sizes each clamp from a table of the kit's models at 1 mA
+for every sign-off corner: MGUARD 16 × 10 µm, DPOS 25 µm square, MNEG 3 µm. DPOS is bootstrapped,
+so its size costs nothing in use. MNEG's two diffusions cost about 2.8 fA at tt and 27 °C.
+
+The plan's 0.50 fA for the NMOS with drain and source on PROT counts one diffusion. Both read
+1.01 fA (study/clamp_candidates.md).
+
+signoff's extraction gives MNEG's source the area of the dpantenna's anode on the same net, so
+the extracted clamp bench reads about 40 fA of leakage on PROT where 3 fA is drawn. The
+schematic run of the same bench stands in (doc/pad_protection.rst, Extraction of PROT).
 
 Review of the sized block
 -------------------------

@@ -12,7 +12,7 @@ devices = []
 walker = db.RecursiveInstanceIterator(layout, top)
 while not walker.at_end():
     instance = walker.current_inst_element().inst()
-    if layout.cell(instance.cell_index).name.split("$")[0] in ("nmosHV", "pmosHV", "cmim"):
+    if layout.cell(instance.cell_index).name.split("$")[0] in ("nmosHV", "pmosHV", "cmim", "dpantenna", "rppd"):
         devices.append(instance.property(1))
     walker.next()
 

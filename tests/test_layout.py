@@ -100,7 +100,7 @@ def test_units_at_the_kit_limits_are_drawn(tmp_path):
 
 
 @pytest.mark.parametrize("case, words", [
-    ("with_resistor.yaml", ["RK", "kind", "rppd"]),
+    ("with_resistor.yaml", ["RK", "'w'", "strap column"]),
     ("off_grid.yaml", ["MA", "'l'"]),
     ("cap_off_grid.yaml", ["CK", "'w'", "grid"]),
     ("cap_fingers.yaml", ["CK", "'fingers'"]),
@@ -191,3 +191,19 @@ def test_a_terminal_stub_holds_the_least_metal4_area_on_its_own(tmp_path):
 
     # the kit's least Metal4 area (Mn.d) is 0.144 um2
     assert all(area >= 0.144 for _, _, _, area in stubs.values())
+
+
+def test_clamps_are_drawn_beside_the_row_with_pins_on_their_buses(tmp_path):
+    run = generate(tmp_path, "clamps.yaml")
+    assert run.returncode == 0, run.stderr
+    found = probe(tmp_path, "clamps")
+    assert found["devices"] == ["DPOS", "MNEG"]
+    labels = {text: (layer, datatype) for text, layer, datatype in found["labels"]}
+    assert labels == {"PROT": (30, 2), "WELL": (30, 2), "VSS": (30, 2)}
+
+
+def test_a_diode_beyond_the_latch_up_reach_is_refused(tmp_path):
+    run = generate(tmp_path, "diode_wide.yaml")
+    assert run.returncode == 1
+    assert "cell clamps, device DPOS" in run.stderr and "latch-up" in run.stderr
+    assert not (tmp_path / "gds").exists() or not list((tmp_path / "gds").iterdir())

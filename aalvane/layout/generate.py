@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspa
 
 from aalvane.devices import DeviceListError, flatten, matched_groups, quiet_nets, read_source  # noqa: E402
 from aalvane.layout.cells import draw_cell  # noqa: E402
+from aalvane.layout.pad import draw_bus_cell, uses_bus_cell  # noqa: E402
 from aalvane.layout.parts import DrawError  # noqa: E402
 from aalvane.layout.rules import DBU, TECHNOLOGY  # noqa: E402
 
@@ -40,8 +41,12 @@ def main(source, folder):
             layout = db.Layout()
             layout.dbu = DBU
             layout.technology_name = TECHNOLOGY
-            drawn[name] = (layout, *draw_cell(layout, name, body["ports"], flatten(data, name), matched_groups(data, name),
-                                              quiet_nets(data, name)))
+            devices = flatten(data, name)
+            if uses_bus_cell(devices):
+                drawn[name] = (layout, *draw_bus_cell(layout, name, body["ports"], devices, matched_groups(data, name)))
+            else:
+                drawn[name] = (layout, *draw_cell(layout, name, body["ports"], devices, matched_groups(data, name),
+                                                  quiet_nets(data, name)))
     except (DeviceListError, DrawError) as error:
         print(f"aalvane.layout: {error}", file=sys.stderr)
         return 1

@@ -93,6 +93,16 @@ RULES = {
     "ring_room": 2.00,  # inside the ring, right of the rows, for the summing node's way up to Metal4
     "summing_pin": 1.80,  # the summing node's pin on Metal4, above the centre of the ring's upper side
 
+    # diodes and resistors beside the rows: the kit's ntap1 insets its Metal1 0.08 um, and a cathode strip
+    # 2 um wide leaves a strap column over it
+    "diode_metal_widening": 0.05,
+    "diode_tap": 2.00,
+    "diode_tap_space": 1.00,
+    "diode_well": 0.31,  # NW.c, as the kit's dpantenna draws it
+    "tap_metal_inset": 0.08,
+    "part_drop": 1.00,
+    "bus_least": 0.60,  # a Metal3 bus of one strap, long enough for M3.d
+
     # one tie row must reach every finger end, kept under the kit's 20 um of LU.a and LU.b
     "latchup_reach": 19.0,
 

@@ -1,4 +1,4 @@
-# Deliberately not drawable: a poly resistor, which the generator does not place yet.
+# Deliberately not drawable: an rppd 1 um wide, whose heads leave no strap column between their margins.
 kit: ihp-sg13g2
 
 cells:

@@ -15,6 +15,11 @@ leakage-versus-Ron fit and the gm/ID device tables, and doc/laws.rst lists the l
 worked cases. doc/integrator.rst describes the block. What is not built or not met yet stands
 in signoff/pending, which CI prints.
 
+The input pad protection (`pad_protection`) is sized in aalvane/protection.py from two tables
+of our own ngspice sweeps (aalvane/junction.py): the clamps' levels at 1 mA and the leakage of
+an HV NMOS diffusion at VCM. doc/pad_protection.rst describes it with its clamp bench. The
+pad_mux cell around it, with the follower and the T-switch mux, is not drawn yet.
+
 ## Commands
 
     make          # device tables, then the sizing, netlists, benches and GDS of both variants, under build/
@@ -72,6 +77,11 @@ netlist's parallel fingers and capacitor units into one device each with its mul
 (netlist.merge_parallel), which halves the CPU time of a transient, and leaves out the dummies,
 whose terminals all lie on one net. The five points of a sweep run in one ngspice, which reads
 the models and cells once.
+
+The clamp bench (benches/clamp.py with the template benches/clamp.sp) is a command bench
+too. At each corner it runs one ngspice with two copies of the extracted pad protection, each
+with an extracted ota as its follower: one takes 1 mA into and out of PAD, the other holds PAD
+and PROT at VCM for the leakage. It merges the fingers first, as the rate bench does.
 
 After each sign-off, `python -m aalvane.checks.agreement VARIANT` reads signoff's
 spec/values.csv (and, for a figure that no row holds, the runs' logs), converts each figure
