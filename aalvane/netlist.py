@@ -125,6 +125,30 @@ def merge_parallel(text, drop_idle=False):
     return "\n".join(merged) + "\n"
 
 
+def merged_copy(netlist, header, folder):
+    """The extracted netlist of a bench with its fingers and capacitor units merged and its dummies left
+    out, written into the run's folder as cells_merged.spice; returns its path.
+
+    A merged set shares one mismatch draw, so a header with mismatch models is refused.
+    """
+    try:
+        with open(header) as handle:
+            if "mismatch" in handle.read().lower():
+                raise DeviceListError(f"{header} loads mismatch models, and merged fingers would share one draw")
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise DeviceListError(f"can't read {error.filename}") from None
+    try:
+        text = merge_parallel(text, drop_idle=True)
+    except DeviceListError as error:
+        raise DeviceListError(f"{netlist}: {error}") from None
+    path = os.path.join(os.path.abspath(folder), "cells_merged.spice")
+    with open(path, "w") as out:
+        out.write(text)
+    return path
+
+
 # writing
 
 def number(value):

@@ -93,6 +93,7 @@ def figures(table, guard, side, clamp, corner="tt"):
         "prot_high_v": prot_high,
         "prot_low_v": prot_low,
         "max_device_v": max(prot_high, VCM - prot_low),
+        "max_device_parked_v": max(prot_high, VDD - prot_low),
     }
 
 
@@ -150,7 +151,9 @@ def size(sizing, table=junction.FORWARD_TABLE, leak_table=junction.LEAK_TABLE):
 
     # predictions of the clamp bench
     at_tt = figures(table, guard, side, clamp)
-    worst = max(figures(table, guard, side, clamp, corner)["max_device_v"] for corner in junction.CORNERS)
+    every = [figures(table, guard, side, clamp, corner) for corner in junction.CORNERS]
+    worst = max(corner["max_device_v"] for corner in every)
+    worst_parked = max(corner["max_device_parked_v"] for corner in every)
     leak = leakage(leak_table, clamp)
     table_note = "from the clamp tables, schematic devices at 1 mA"
     sizing.predictions += [
@@ -159,6 +162,8 @@ def size(sizing, table=junction.FORWARD_TABLE, leak_table=junction.LEAK_TABLE):
         sheets.Prediction("clamp.prot_low_v", "V(PROT) = V_n(W_clamp, -1 mA)", at_tt["prot_low_v"], "tt", table_note),
         sheets.Prediction("clamp.max_device_v", "V_max = max(V_high(PROT), VCM - V_low(PROT))", worst,
                           "greatest of " + " ".join(junction.CORNERS), "PROT against VSS, or VCM against PROT"),
+        sheets.Prediction("clamp.max_device_parked_v", "V_max = max(V_high(PROT), VDD - V_low(PROT))", worst_parked,
+                          "greatest of " + " ".join(junction.CORNERS), "PARK at VDD against PROT below VSS"),
         sheets.Prediction("clamp.guard_error_mv", "V(GUARD) - VCM = Vos", 0.0, "tt",
                           "the follower's systematic offset is not in the laws, so Vos = 0"),
         sheets.Prediction("clamp.prot_leak_fa", "I_PROT = sum(n_i*I_j(W_i))", leak, "tt",

@@ -8,9 +8,10 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from aalvane.devices import DeviceListError  # noqa: E402
-from aalvane.netlist import merge_parallel  # noqa: E402
+from aalvane.netlist import merged_copy  # noqa: E402
 
-FIGURES = ("prot_high_v", "guard_high_v", "prot_low_v", "max_device_v", "guard_error_mv", "prot_leak_fa")
+FIGURES = ("prot_high_v", "guard_high_v", "prot_low_v", "max_device_v", "max_device_parked_v", "guard_error_mv",
+           "prot_leak_fa")
 VALUE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 FAILURE = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|singular matrix|could not find a valid modelname|"
@@ -60,21 +61,11 @@ def figures(log):
 
 def merged_cells(netlist, header, folder):
     """The extracted cells with their fingers merged, which cuts the devices from 126 to 25 and an
-    operating point from about 10 s to 2 s. A merged set shares one mismatch draw, so mismatch is refused."""
+    operating point from about 10 s to 2 s."""
     try:
-        with open(header) as handle:
-            if "mismatch" in handle.read().lower():
-                raise BenchError(f"{header} loads mismatch models, and merged fingers would share one draw")
-        with open(netlist) as handle:
-            text = merge_parallel(handle.read(), drop_idle=True)
-    except OSError as error:
-        raise BenchError(f"can't read {error.filename}") from None
+        return merged_copy(netlist, header, folder)
     except DeviceListError as error:
-        raise BenchError(f"{netlist}: {error}") from None
-    path = os.path.join(os.path.abspath(folder), "cells_merged.spice")
-    with open(path, "w") as out:
-        out.write(text)
-    return path
+        raise BenchError(str(error)) from None
 
 
 def simulate(text, folder):

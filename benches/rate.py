@@ -10,7 +10,7 @@ import numpy as np
 
 from aalvane import rate
 from aalvane.devices import DeviceListError
-from aalvane.netlist import merge_parallel
+from aalvane.netlist import merged_copy
 from aalvane.spice import FAILURE
 
 # reset falls, then the detector joins
@@ -324,25 +324,12 @@ def main(argv=None):
 
 
 def merged_cells(netlist, header, folder):
-    """The extracted netlist with its fingers and capacitor units merged, written into the run's folder.
-
-    This halves the transistors that ngspice evaluates at each time point. A merged set shares one
-    mismatch draw, so a header with mismatch models is refused.
-    """
+    """The extracted netlist with its fingers and capacitor units merged, which halves the transistors
+    that ngspice evaluates at each time point."""
     try:
-        with open(header) as handle:
-            if "mismatch" in handle.read().lower():
-                raise BenchError(f"{header} loads mismatch models, and merged fingers would share one draw")
-        with open(netlist) as handle:
-            text = merge_parallel(handle.read(), drop_idle=True)
-    except OSError as error:
-        raise BenchError(f"can't read {error.filename}") from None
+        return merged_copy(netlist, header, folder)
     except DeviceListError as error:
-        raise BenchError(f"{netlist}: {error}") from None
-    path = os.path.join(os.path.abspath(folder), "cells_merged.spice")
-    with open(path, "w") as out:
-        out.write(text)
-    return path
+        raise BenchError(str(error)) from None
 
 
 if __name__ == "__main__":

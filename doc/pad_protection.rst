@@ -134,9 +134,10 @@ Clamp bench
 
 The clamp bench (benches/clamp.py with the template benches/clamp.sp) runs at every corner
 on the extracted cell, with an extracted ``ota`` as the follower on IBIAS_GUARD and a 1 pF
-cap_cmim on GUARD. It merges the extracted fingers before it runs, as the rate bench does. One
-copy of the cell takes 1 mA into PAD and then 1 mA out of it, a second copy has PAD and PROT
-held at VCM, and every operating point runs at gmin 10⁻¹⁸ S. clamp.max_device_v is the largest
+cap_cmim on GUARD. It merges the extracted fingers before it runs, as the rate bench does. Two
+copies of the cell take 1 mA into PAD and then 1 mA out of it, one in use with PARK low and one
+parked with PARK at VDD. A third copy has PAD and PROT held at VCM. Every operating point runs
+at gmin 10⁻¹⁸ S. clamp.max_device_v is the largest
 voltage across any device of the cell in either excursion. Every terminal is a port, so it is
 taken from the port levels. For RPAD only its two ends count, because its body lies on field
 oxide. Our own row clamp_device_v holds it at 3.63 V at every corner.
@@ -221,6 +222,14 @@ spare at its worst corner (ss). In the negative excursion the park switch turns 
 gate at VSS lies 1.75 V above PROT, and pulls GUARD to −0.24 V. That lowers the voltage across
 DPOS and MPARK.
 
+Parked, with PARK at VDD, the same 1 mA out of PAD pulls PROT to −1.60 V, and MPARK's gate then
+holds 4.90 V across it at tt (4.86 V to 4.93 V over the corners, clamp.max_device_parked_v,
+against 5.33 V from the tables, which leave out the park switch's own current), beyond the
+3.63 V limit. Any gate at VDD with a channel end on PROT sees VDD less the negative
+clamp's level, and no junction clamp holds PROT within 0.33 V of VSS at 1 mA. The park switch
+would need a gate drive that follows GUARD down instead of sitting at VDD. This stands as
+aalvane:miss:clamp_parked_device_v, and no row of the specification names it.
+
 Extraction of PROT
 ------------------
 
@@ -255,8 +264,7 @@ The cell is 49.1 × 44.9 µm.
 Not checked
 -----------
 
-The bench holds DC levels only. The parked pad's excursion (PARK high) was not run: MPARK's gate
-would then sit 3.3 V above VSS, about 5 V above a PROT pulled below VSS. The straps of the 1 mA
+The bench holds DC levels only. The straps of the 1 mA
 path are single 0.2 µm Metal2 wires with one via each, and neither the bench nor signoff checks
 their current density. The dpantenna's parasitic PNP into the substrate is not in the kit's
 model. No kit ESD cell is used, and nothing here is rated for ESD.

@@ -22,6 +22,7 @@ LOG = {
     "guard_high_v": 2.173,
     "prot_low_v": -1.96,
     "max_device_v": 3.364,
+    "max_device_parked_v": 4.903,
     "guard_error_mv": -0.25,
     "prot_leak_fa": 3.022,
 }
@@ -142,6 +143,13 @@ def test_guard_high_against_the_table(schematic, sized):
     expected = junction.forward("guard_pmos", "tt", guard)
     measured = schematic["guard_high_v"]
     assert measured == pytest.approx(expected, rel=0.02), f"bench {measured:.4g} V, table {expected:.4g} V"
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "parked, MPARK's gate sits at VDD while 1 mA out of PAD pulls PROT to -1.6 V, so 4.9 V lie across its gate "
+    "(the extracted bench reads 4.86 V to 4.93 V over the corners); listed as aalvane:miss:clamp_parked_device_v"))
+def test_parked_devices_within_the_limit(schematic):
+    assert schematic["max_device_parked_v"] <= protection.DEVICE_LIMIT, schematic
 
 
 def test_max_device_between_prot_and_the_limit(schematic):

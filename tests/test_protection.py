@@ -194,5 +194,5 @@ def test_committed_cell(beam_loss):
 
 def test_committed_predictions(beam_loss):
     figures = {prediction.figure for prediction in beam_loss.predictions}
-    for name in ("prot_high_v", "guard_high_v", "prot_low_v", "max_device_v", "guard_error_mv", "prot_leak_fa"):
+    for name in ("prot_high_v", "guard_high_v", "prot_low_v", "max_device_v", "max_device_parked_v", "guard_error_mv", "prot_leak_fa"):
         assert f"clamp.{name}" in figures

@@ -79,9 +79,10 @@ whose terminals all lie on one net. The five points of a sweep run in one ngspic
 the models and cells once.
 
 The clamp bench (benches/clamp.py with the template benches/clamp.sp) is a command bench
-too. At each corner it runs one ngspice with two copies of the extracted pad protection, each
-with an extracted ota as its follower: one takes 1 mA into and out of PAD, the other holds PAD
-and PROT at VCM for the leakage. It merges the fingers first, as the rate bench does.
+too. At each corner it runs one ngspice with three copies of the extracted pad protection,
+each with an extracted ota as its follower: two take 1 mA into and out of PAD, with PARK low
+and high, and the third holds PAD and PROT at VCM for the leakage. It merges the fingers
+first, as the rate bench does.
 
 After each sign-off, `python -m aalvane.checks.agreement VARIANT` reads signoff's
 spec/values.csv (and, for a figure that no row holds, the runs' logs), converts each figure
