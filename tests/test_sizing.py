@@ -171,7 +171,7 @@ def test_outputs_written_whole(tmp_path):
     folder = tmp_path / "beam_loss"
     assert sizing.main([os.path.join(REQUESTS, "beam_loss.yaml"), str(folder)]) == 0
     data = json.loads((folder / "devices.json").read_text())
-    assert list(data["cells"]) == ["ota", "tswitch", "integrator"]
+    assert list(data["cells"]) == ["ota", "tswitch", "integrator", "pad_protection"]
     assert data["variant"] == "beam_loss"
     figures = {p.figure for p in sheets.read_prediction(str(folder / "prediction.csv"))}
     assert {"ac.gain_db", "dc.idd_ua", "dc.offset_mv", "rate.qref_fc"} <= figures
