@@ -3,6 +3,7 @@
 import math
 
 from aalvane import junction, sheets
+from aalvane.devices import LIMITS
 
 VDD = 3.3
 VCM = 1.2
@@ -29,10 +30,10 @@ RPPD_CURRENT_DENSITY = 0.6e-3 / 0.5e-6
 RPPD_LEAST_WIDTH = 2e-6
 
 GRID = 10e-9
-PARK_SIZE = (0.3e-6, 0.45e-6)
+# the least HV NMOS in the kit's range
+PARK_SIZE = (LIMITS["sg13_hv_nmos"]["w"][0], LIMITS["sg13_hv_nmos"]["l"][0])
 
-# follower and its compensation
-BRANCH_PER_BIAS = 2.0    # each folded branch of the ota carries SINK_UNITS - TAIL_UNITS/2 times its IBIAS
+# follower compensation
 GUARD_CAP = 1e-12        # the plan's 70 deg at 1 uA bias for the schematic ota; pad_mux sizes it for 60 deg
 
 PORTS = ["PAD", "PROT", "GUARD", "PARK", "VCM", "VSS"]
@@ -110,7 +111,9 @@ def leakage(leak_table, clamp, process="tt", temp=27.0):
     return total
 
 
-def size(sizing, table=junction.FORWARD_TABLE, leak_table=junction.LEAK_TABLE):
+def size(sizing, branch_per_bias, table=junction.FORWARD_TABLE, leak_table=junction.LEAK_TABLE):
+    """Adds the cell, its quantities and the clamp bench's predictions to the sizing. Each folded branch
+    of the ota carries branch_per_bias times its IBIAS."""
     request = sizing.request
     try:
         guard = int(guard_fingers(table))
@@ -127,7 +130,7 @@ def size(sizing, table=junction.FORWARD_TABLE, leak_table=junction.LEAK_TABLE):
     sizing.note("guard_clamp_fingers", guard, "", f"least with V(GUARD) <= {GUARD_LIMIT:g} V at 1 mA, every corner")
     sizing.note("diode_side", side_m, "m", f"least with V(PROT) <= {DEVICE_LIMIT - WIRING_MARGIN:.2f} V at 1 mA, every corner")
     sizing.note("clamp_w", clamp * 1e-6, "m", f"least with VCM - V(PROT) <= {DEVICE_LIMIT - WIRING_MARGIN:.2f} V at -1 mA, every corner")
-    ibias_guard = sizing.note("ibias_guard", 2 * request.greatest_current / BRANCH_PER_BIAS, "A",
+    ibias_guard = sizing.note("ibias_guard", 2 * request.greatest_current / branch_per_bias, "A",
                               "each folded branch carries twice the greatest current")
 
     n, p = "sg13_hv_nmos", "sg13_hv_pmos"

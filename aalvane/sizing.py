@@ -648,7 +648,7 @@ def size(request, fit=None):
         "cin": f"{sizing.value('cin'):.6g}",
         "tau_load": f"{sizing.value('tau_load'):.6g}",
     }
-    protection.size(sizing)
+    protection.size(sizing, SINK_UNITS - TAIL_UNITS / 2)
     return sizing
 
 

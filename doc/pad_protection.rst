@@ -142,9 +142,9 @@ voltage across any device of the cell in either excursion. Every terminal is a p
 taken from the port levels. For RPAD only its two ends count, because its body lies on field
 oxide. Our own row clamp_device_v holds it at 3.63 V at every corner.
 
-Figures of the beam-loss channel, from ``signoff sim signoff/frontend.toml clamp -D
-variant=beam_loss`` on the build of the commit that adds this page. The prediction is the
-tool's, from the tables, at tt (max_device_v: the greatest over the seven corners).
+Figures of the beam-loss channel, from the sign-off run in .ci/run of commit ad96fc3. The
+prediction is the tool's, from the tables, at tt (the two max_device figures: the greatest over
+the seven corners).
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +154,7 @@ tool's, from the tables, at tt (max_device_v: the greatest over the seven corner
      - guard_high_v
      - prot_low_v
      - max_device_v
+     - max_device_parked_v
      - guard_error_mv
      - prot_leak_fa
    * - predicted
@@ -161,6 +162,7 @@ tool's, from the tables, at tt (max_device_v: the greatest over the seven corner
      - 2.173
      - −1.960
      - 3.364
+     - 5.326
      - 0
      - 3.02
    * - tt
@@ -168,6 +170,7 @@ tool's, from the tables, at tt (max_device_v: the greatest over the seven corner
      - 2.172
      - −1.754
      - 3.287
+     - 4.903
      - 0.171
      - 39.7
    * - ss
@@ -175,6 +178,7 @@ tool's, from the tables, at tt (max_device_v: the greatest over the seven corner
      - 2.248
      - −1.762
      - 3.363
+     - 4.922
      - 0.157
      - 42.6
    * - ff
@@ -182,6 +186,7 @@ tool's, from the tables, at tt (max_device_v: the greatest over the seven corner
      - 2.096
      - −1.745
      - 3.211
+     - 4.884
      - 0.186
      - 37.8
    * - sf
@@ -189,6 +194,7 @@ tool's, from the tables, at tt (max_device_v: the greatest over the seven corner
      - 2.134
      - −1.758
      - 3.249
+     - 4.913
      - 0.174
      - 41.0
    * - fs
@@ -196,6 +202,7 @@ tool's, from the tables, at tt (max_device_v: the greatest over the seven corner
      - 2.210
      - −1.750
      - 3.325
+     - 4.894
      - 0.168
      - 38.6
    * - ss_hot
@@ -203,6 +210,7 @@ tool's, from the tables, at tt (max_device_v: the greatest over the seven corner
      - 2.216
      - −1.682
      - 3.254
+     - 4.858
      - 0.197
      - 1867
    * - ff_cold
@@ -210,11 +218,13 @@ tool's, from the tables, at tt (max_device_v: the greatest over the seven corner
      - 2.125
      - −1.816
      - 3.323
+     - 4.933
      - 0.138
      - 0.397
 
-The area monitor's cell is the same, and its levels agree within 1 mV. Its follower runs on
-0.1 µA, so its guard_error_mv reads 0.687 at tt (0.486 to 0.795 over the corners).
+The area monitor's cell is the same. Its levels in use agree within 1 mV and parked within
+8 mV. Its follower runs on 0.1 µA, so its guard_error_mv reads 0.687 at tt (0.486 to 0.795
+over the corners).
 
 The excursion levels agree with the tables within 0.1 %, and prot_low_v within 12 %, because
 the extracted MNEG carries a larger junction (below). clamp.max_device_v holds with 0.27 V to
@@ -223,12 +233,17 @@ gate at VSS lies 1.75 V above PROT, and pulls GUARD to −0.24 V. That lowers th
 DPOS and MPARK.
 
 Parked, with PARK at VDD, the same 1 mA out of PAD pulls PROT to −1.60 V, and MPARK's gate then
-holds 4.90 V across it at tt (4.86 V to 4.93 V over the corners, clamp.max_device_parked_v,
+holds 4.90 V across it at tt (4.86 V to 4.94 V over the corners of both variants, clamp.max_device_parked_v,
 against 5.33 V from the tables, which leave out the park switch's own current), beyond the
 3.63 V limit. Any gate at VDD with a channel end on PROT sees VDD less the negative
 clamp's level, and no junction clamp holds PROT within 0.33 V of VSS at 1 mA. The park switch
 would need a gate drive that follows GUARD down instead of sitting at VDD. This stands as
 aalvane:miss:clamp_parked_device_v, and no row of the specification names it.
+
+On one core, signoff's DRC, LVS and extraction of the cell alone took 29.3 s of CPU and
+``signoff sim`` of the clamp bench at the seven corners 21.4 s, with the extraction of the ota
+(beam-loss channel, commit d4a4f5b), so the cell costs about 51 s of the budget of one CPU
+minute per variant.
 
 Extraction of PROT
 ------------------

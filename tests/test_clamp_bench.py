@@ -147,7 +147,7 @@ def test_guard_high_against_the_table(schematic, sized):
 
 @pytest.mark.xfail(strict=True, reason=(
     "parked, MPARK's gate sits at VDD while 1 mA out of PAD pulls PROT to -1.6 V, so 4.9 V lie across its gate "
-    "(the extracted bench reads 4.86 V to 4.93 V over the corners); listed as aalvane:miss:clamp_parked_device_v"))
+    "(the extracted bench reads 4.86 V to 4.94 V over the corners of both variants); listed as aalvane:miss:clamp_parked_device_v"))
 def test_parked_devices_within_the_limit(schematic):
     assert schematic["max_device_parked_v"] <= protection.DEVICE_LIMIT, schematic
 

@@ -4,12 +4,15 @@ import os
 
 import pytest
 
-from aalvane import junction, protection, sizing
+from aalvane import junction, protection, sizing, spice
 from aalvane.request import read_request
 from klayout_run import ROOT
 
 REQUESTS = {name: os.path.join(ROOT, "requests", f"{name}.yaml") for name in ("beam_loss", "area_monitor")}
 FIRST, LAST = next(iter(junction.CORNERS)), list(junction.CORNERS)[-1]
+
+# each folded branch of the ota in units of its IBIAS: the sinks less half the tail
+BRANCH = sizing.SINK_UNITS - sizing.TAIL_UNITS / 2
 
 
 def every(value, worst=None, deep=None):
@@ -110,13 +113,13 @@ def test_no_passing_size_names_the_device(tmp_path, device, values):
     devices = {**passing(), device: values}
     path = write_forward(tmp_path / "forward.csv", devices)
     with pytest.raises(protection.ProtectionError, match=device):
-        protection.size(sizing.Sizing(read_request(REQUESTS["beam_loss"])), table=path)
+        protection.size(sizing.Sizing(read_request(REQUESTS["beam_loss"])), BRANCH, table=path)
 
 
 def test_passing_table_is_sized(tmp_path):
     path = write_forward(tmp_path / "forward.csv", passing())
     sized = sizing.Sizing(read_request(REQUESTS["beam_loss"]))
-    protection.size(sized, table=path)
+    protection.size(sized, BRANCH, table=path)
     assert sized.value("guard_clamp_fingers") == 8
     assert sized.value("diode_side") == pytest.approx(20e-6, rel=1e-12)
     assert sized.value("clamp_w") == pytest.approx(3e-6, rel=1e-12)
@@ -125,14 +128,14 @@ def test_passing_table_is_sized(tmp_path):
 def test_missing_or_garbled_table_fails(tmp_path):
     request = read_request(REQUESTS["beam_loss"])
     with pytest.raises(protection.ProtectionError, match="can't be read"):
-        protection.size(sizing.Sizing(request), table=str(tmp_path / "absent.csv"))
+        protection.size(sizing.Sizing(request), BRANCH, table=str(tmp_path / "absent.csv"))
 
     lines = open(junction.FORWARD_TABLE).read().splitlines()
     lines[3] = lines[3].rsplit(",", 1)[0] + ",2.8x"
     garbled = tmp_path / "garbled.csv"
     garbled.write_text("\n".join(lines) + "\n")
     with pytest.raises(protection.ProtectionError, match="line 4"):
-        protection.size(sizing.Sizing(request), table=str(garbled))
+        protection.size(sizing.Sizing(request), BRANCH, table=str(garbled))
 
 
 # series resistor
@@ -158,7 +161,7 @@ def test_rppd_below_its_heads_is_refused():
 def test_each_folded_branch_carries_twice_the_greatest_current(name):
     request = read_request(REQUESTS[name])
     sized = sizing.size(request)
-    branch = protection.BRANCH_PER_BIAS * sized.value("ibias_guard")
+    branch = BRANCH * sized.value("ibias_guard")
     assert branch == pytest.approx(2 * request.greatest_current, rel=1e-12)
 
 
@@ -196,3 +199,16 @@ def test_committed_predictions(beam_loss):
     figures = {prediction.figure for prediction in beam_loss.predictions}
     for name in ("prot_high_v", "guard_high_v", "prot_low_v", "max_device_v", "max_device_parked_v", "guard_error_mv", "prot_leak_fa"):
         assert f"clamp.{name}" in figures
+
+
+# the resistor law against the kit's rppd
+
+def test_rppd_resistance_against_a_fresh_run(tmp_path):
+    width, length = protection.size_rppd()
+    models = spice.kit_models()
+    deck = spice.Deck(
+        name="rppd", title="rppd at res_typ",
+        circuit=f".lib {models}/models/cornerRES.lib res_typ\nV1 a 0 1\nXr a 0 0 rppd w={width:g} l={length:g} b=0",
+        control="op\nlet resistance = 1/abs(i(v1))\nprint resistance", expect=("resistance",))
+    measured = spice.run([deck], str(tmp_path), jobs=1)["rppd"].values["resistance"]
+    assert protection.rppd_resistance(width, length, protection.RPPD_SHEET["typ"]) == pytest.approx(measured, rel=0.01)
