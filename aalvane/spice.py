@@ -171,6 +171,26 @@ def run(decks, folder, jobs=None):
     return {result.name: result for result in results}
 
 
+def command_bench(argv, script):
+    """(filled template, netlist, header, folder) of a command bench that signoff runs: the one argument
+    and signoff's $SIGNOFF_NETLIST, $SIGNOFF_HEADER and $SIGNOFF_DIR."""
+    if len(argv) != 1:
+        raise SpiceError(f"usage: {script} FILLED_TEMPLATE (with $SIGNOFF_NETLIST, $SIGNOFF_HEADER and $SIGNOFF_DIR set)")
+    places = []
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        if not os.environ.get(name, ""):
+            raise SpiceError(f"${name} is not set")
+        places.append(os.environ[name])
+    try:
+        with open(argv[0]) as handle:
+            template = handle.read()
+    except OSError as error:
+        raise SpiceError(f"can't read {error.filename}") from None
+    if re.search(r"@[a-z][a-z0-9_]*@", template):
+        raise SpiceError(f"{argv[0]} still holds template fields; give the filled copy")
+    return (template, *places)
+
+
 # the extracted block and a start-up file, for the studies and tests that run a bench outside signoff
 
 def extract(variant, folder, root, cell="integrator"):

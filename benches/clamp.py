@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from aalvane.devices import DeviceListError  # noqa: E402
 from aalvane.netlist import merged_copy  # noqa: E402
+from aalvane.spice import SpiceError, command_bench  # noqa: E402
 
 FIGURES = ("prot_high_v", "guard_high_v", "prot_low_v", "max_device_v", "max_device_parked_v", "guard_error_mv",
            "prot_leak_fa")
@@ -86,23 +87,11 @@ def simulate(text, folder):
     return done.stdout
 
 
-def environment_path(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"${name} is not set")
-    return value
-
-
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        raise BenchError("usage: clamp.py FILLED_TEMPLATE (with $SIGNOFF_NETLIST, $SIGNOFF_HEADER and $SIGNOFF_DIR set)")
-    netlist, header, folder = (environment_path(name) for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"))
     try:
-        with open(argv[0]) as handle:
-            template = handle.read()
-    except OSError as error:
-        raise BenchError(f"can't read {error.filename}") from None
+        template, netlist, header, folder = command_bench(sys.argv[1:] if argv is None else argv, "clamp.py")
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
     cells = merged_cells(netlist, header, folder)
     values = figures(simulate(deck(template, os.path.abspath(header), cells), folder))
     for name in FIGURES:

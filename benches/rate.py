@@ -11,7 +11,7 @@ import numpy as np
 from aalvane import rate
 from aalvane.devices import DeviceListError
 from aalvane.netlist import merged_copy
-from aalvane.spice import FAILURE
+from aalvane.spice import FAILURE, SpiceError, command_bench
 
 # reset falls, then the detector joins
 RESET_FALL = 100e-9
@@ -299,25 +299,11 @@ def measure(template, header, cells, folder):
     return printed
 
 
-def environment_path(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"${name} is not set")
-    return value
-
-
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        raise BenchError("usage: rate.py FILLED_TEMPLATE (with $SIGNOFF_NETLIST, $SIGNOFF_HEADER and $SIGNOFF_DIR set)")
-    netlist, header, folder = (environment_path(name) for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"))
     try:
-        with open(argv[0]) as handle:
-            template = handle.read()
-    except OSError as error:
-        raise BenchError(f"can't read {error.filename}") from None
-    if re.search(r"@[a-z][a-z0-9_]*@", template):
-        raise BenchError(f"{argv[0]} still holds template fields; give the filled copy")
+        template, netlist, header, folder = command_bench(sys.argv[1:] if argv is None else argv, "rate.py")
+    except SpiceError as error:
+        raise BenchError(str(error)) from None
     cells = merged_cells(netlist, header, folder)
     for line in measure(template, os.path.abspath(header), cells, folder):
         print(line)
