@@ -27,9 +27,6 @@ CORNERS = {
     "ff_cold": ("ff", -40.0),
 }
 
-# The diode section has no sf or fs, and the sign-off tool loads dio_tt at both.
-DIODE_SECTIONS = {"ss": "dio_ss", "ff": "dio_ff"}
-
 # clamp geometry, in um
 GUARD_FINGER = 10.0
 GUARD_LENGTH = 0.4
@@ -124,8 +121,7 @@ def forward_deck(device, corner):
     process, temp = CORNERS[corner]
     circuit = [f"Vcm vcm 0 {VCM:g}"]
     if device == "dpantenna":
-        section = DIODE_SECTIONS.get(process, "dio_tt")
-        circuit.insert(0, f".lib {spice.kit_models()}/models/cornerDIO.lib {section}")
+        circuit.insert(0, f".lib {spice.kit_models()}/models/cornerDIO.lib {spice.diode_section(process)}")
     control, expect = ["op"], []
     for index, size in enumerate(SIZES[device]):
         circuit += instance(device, index, size)

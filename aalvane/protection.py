@@ -6,8 +6,10 @@ from aalvane import junction, sheets
 from aalvane.devices import LIMITS
 
 VDD = 3.3
-VCM = 1.2
-CLAMP_CURRENT = 1e-3
+
+# the levels at which the clamp tables were swept
+VCM = junction.VCM
+CLAMP_CURRENT = junction.CURRENT
 
 # every device of the cell stays within VDD + 10 % at the clamp bench's 1 mA
 DEVICE_LIMIT = 1.1 * VDD

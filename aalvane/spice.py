@@ -31,6 +31,11 @@ class SpiceError(RuntimeError):
     pass
 
 
+def diode_section(process):
+    """The kit's diode corner for a process corner: it has no sf or fs, and signoff loads dio_tt at both."""
+    return f"dio_{process if process in ('ss', 'ff') else 'tt'}"
+
+
 def kit_models():
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     folder = os.path.join(root, KIT, "libs.tech", "ngspice")
@@ -221,7 +226,7 @@ def start_up(folder, corner="tt", temp=27.0):
             f".lib {models}/models/cornerMOSlv.lib mos_{corner}",
             f".lib {models}/models/cornerRES.lib res_typ",
             f".lib {models}/models/cornerCAP.lib cap_typ",
-            f".lib {models}/models/cornerDIO.lib dio_{corner if corner in ('ss', 'ff') else 'tt'}",
+            f".lib {models}/models/cornerDIO.lib {diode_section(corner)}",
             f".temp {temp:g}", ".param vdd=3.3", ""]))
     with open(os.path.join(folder, ".spiceinit"), "w") as out:
         out.write("\n".join(["set num_threads=1"] + [f"osdi {models}/osdi/{name}" for name in OSDI]) + "\n")

@@ -28,8 +28,6 @@ class BenchError(RuntimeError):
 
 def deck(template, header, cells):
     """The filled template with the models and the merged cells included under its title line."""
-    if re.search(r"@[a-z][a-z0-9_]*@", template):
-        raise BenchError("the template still holds fields; give the filled copy from build/VARIANT/benches")
     title, _, body = template.partition("\n")
     if not body.strip() or title.startswith("."):
         raise BenchError("the template needs a title line and a body")

@@ -16,8 +16,6 @@ TEMPERATURES = (27.0, 85.0)
 VCM = 1.2
 OFFSET = 2e-3
 
-# the kit has no sf or fs diode corner, so these take the typical diodes as signoff does
-DIODE_CORNERS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
 
 # name, label, circuit on its own PROT source vprot_<name>
 CANDIDATES = (
@@ -73,7 +71,7 @@ def key(name):
 
 def deck(corner, temp):
     models = os.path.join(spice.kit_models(), "models")
-    lines = [f".lib {models}/cornerDIO.lib dio_{DIODE_CORNERS[corner]}"]
+    lines = [f".lib {models}/cornerDIO.lib {spice.diode_section(corner)}"]
     control = ["op"]
     measured = [(name, circuit) for name, _, circuit in CANDIDATES] + [DRAIN_ALONE]
     for name, circuit in measured:

@@ -54,10 +54,19 @@ def test_figures_refuse_a_bad_log(text, words):
 
 # deck
 
-def test_deck_refuses_an_unfilled_template():
-    with open(os.path.join(ROOT, "benches", "clamp.sp")) as handle:
-        with pytest.raises(BENCH.BenchError, match="fields"):
-            BENCH.deck(handle.read(), "header.spice", "cells.spice")
+def test_bench_refuses_an_unfilled_template(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    with pytest.raises(BENCH.BenchError, match="template fields"):
+        BENCH.main([os.path.join(ROOT, "benches", "clamp.sp")])
+
+
+def test_bench_refuses_a_missing_signoff_path(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(BENCH.BenchError, match="SIGNOFF_DIR is not set"):
+        BENCH.main([os.path.join(ROOT, "benches", "clamp.sp")])
 
 
 def test_deck_refuses_an_empty_body():

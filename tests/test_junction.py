@@ -4,20 +4,10 @@ import pytest
 
 from aalvane import junction, spice
 import hand
+from forward_fixture import write_forward
 
 LEAK = junction.LEAK_TABLE
 FORWARD = junction.FORWARD_TABLE
-
-
-def write_forward(path, values):
-    """A forward table of the nmos_clamp from {size: {corner: value}}, rows in the given order."""
-    lines = [junction.HEADLINE, "# test table", ",".join(junction.FORWARD_COLUMNS)]
-    for size, corners in values.items():
-        for corner, value in corners.items():
-            process, temp = junction.CORNERS[corner]
-            lines.append(f"nmos_clamp,{corner},{process},{temp:g},{size:g},{value:g}")
-    path.write_text("\n".join(lines) + "\n")
-    return str(path)
 
 
 def broken_copy(source, tmp_path, change):
@@ -117,7 +107,7 @@ def test_least_size_passes_at_every_corner(tmp_path, worst):
     values = {}
     for size, common, deep in ((3, -0.5, -0.6), (2, -0.7, -0.95), (1, -0.8, -1.2)):
         values[size] = {corner: deep if corner == worst else common for corner in junction.CORNERS}
-    path = write_forward(tmp_path / "forward.csv", values)
+    path = write_forward(tmp_path / "forward.csv", {"nmos_clamp": values})
 
     assert junction.least_size("nmos_clamp", lambda corner, value: value >= -1.0, path=path) == 2
     assert junction.least_size("nmos_clamp", lambda corner, value: value >= -0.9, path=path) == 3

@@ -6,6 +6,7 @@ import pytest
 
 from aalvane import junction, protection, sizing, spice
 from aalvane.request import read_request
+from forward_fixture import write_forward
 from klayout_run import ROOT
 
 REQUESTS = {name: os.path.join(ROOT, "requests", f"{name}.yaml") for name in ("beam_loss", "area_monitor")}
@@ -18,19 +19,6 @@ BRANCH = sizing.SINK_UNITS - sizing.TAIL_UNITS / 2
 def every(value, worst=None, deep=None):
     """One value at every corner, or deep at the worst corner."""
     return {corner: deep if corner == worst else value for corner in junction.CORNERS}
-
-
-def write_forward(path, devices):
-    """A forward table from {device: {size: {corner: value}}} under the committed table's header."""
-    with open(junction.FORWARD_TABLE) as handle:
-        lines = handle.read().splitlines()[:3]
-    for device, sizes in devices.items():
-        for size, corners in sizes.items():
-            for corner, value in corners.items():
-                process, temp = junction.CORNERS[corner]
-                lines.append(f"{device},{corner},{process},{temp:g},{size:g},{value:g}")
-    path.write_text("\n".join(lines) + "\n")
-    return str(path)
 
 
 def passing():

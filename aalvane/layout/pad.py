@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from aalvane.layout import cells
-from aalvane.layout.parts import DrawError, pcell, size_text
+from aalvane.layout.parts import DrawError, pcell, shapes_of, size_text
 from aalvane.layout.rules import DEVICE_PROPERTY, LAYERS, PCELLS, WELL_KINDS, rule
 
 OTHERS = ("dpantenna", "rppd")
@@ -38,7 +38,7 @@ def diode(layout, name, device, where):
     instance = cell.insert(db.CellInstArray(model.cell_index(), db.Trans()))
     instance.set_property(DEVICE_PROPERTY, device["name"])
     anode = db.Box()
-    for box in cells_boxes(model, "metal1"):
+    for box in shapes_of(model, "metal1"):
         anode += box
     if anode.empty():
         raise DrawError(f"{where}: the kit's dpantenna drew no Metal1 over its anode")
@@ -79,7 +79,7 @@ def resistor(layout, name, device, where):
     model = pcell(layout, "rppd", {"w": size_text(width), "l": size_text(length)})
     instance = cell.insert(db.CellInstArray(model.cell_index(), db.Trans()))
     instance.set_property(DEVICE_PROPERTY, device["name"])
-    heads = sorted((box for box in cells_boxes(model, "metal1")), key=lambda box: box.bottom)
+    heads = sorted(shapes_of(model, "metal1"), key=lambda box: box.bottom)
     if len(heads) != 2:
         raise DrawError(f"{where}: the kit's rppd drew {len(heads)} heads on Metal1")
 
@@ -88,11 +88,6 @@ def resistor(layout, name, device, where):
     moved.insert(db.CellInstArray(cell.cell_index(), shift))
     return Part(moved, [(device["terminals"]["plus"], shift * heads[1], device["name"]),
                         (device["terminals"]["minus"], shift * heads[0], device["name"])])
-
-
-def cells_boxes(cell, layer):
-    index = cell.layout().find_layer(*LAYERS[layer])
-    return [shape.box for shape in cell.shapes(index).each() if shape.is_box()] if index is not None else []
 
 
 def other_part(layout, name, device):
