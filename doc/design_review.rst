@@ -190,6 +190,12 @@ signoff's extraction gives MNEG's source the area of the dpantenna's anode on th
 the extracted clamp bench reads about 40 fA of leakage on PROT where 3 fA is drawn. The
 schematic run of the same bench stands in (doc/pad_protection.rst, Extraction of PROT).
 
+Found on the integrator's output
+--------------------------------
+
+The loop's phase margin holds only with the 2 pF on OUT that the sizing assumes, because that
+load sets the dominant pole. The integrator's pin table and the OTA's Conditions now say so.
+
 Review of the sized block
 -------------------------
 

@@ -42,7 +42,9 @@ Pins
      - summing node, the detector connects here through the input mux
    * - OUT
      - output
-     - integrator output, to the comparator
+     - integrator output, to the comparator. OUT must carry 2 pF, the comparator's input
+       included, because that load compensates the loop, and a lighter load lowers the
+       loop's phase margin below the figures here.
    * - CAL_OUT
      - inout
      - injector output for calibrating another channel

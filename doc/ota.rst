@@ -40,7 +40,8 @@ Conditions
 ----------
 
 VDD is 3.3 V, INP sits at VCM = 1.2 V, IBIAS is 10 µA from its own source, and OUT carries
-2 pF. The seven corners are tt, ss, ff, sf and fs at 27 °C, ss at 85 °C and ff at −40 °C.
+2 pF, which the integrator's loop needs for its phase margin. The seven corners are tt, ss,
+ff, sf and fs at 27 °C, ss at 85 °C and ff at −40 °C.
 
 Operating point
 ---------------
